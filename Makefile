@@ -10,7 +10,7 @@ rtl: build/jestra_ctrl.vvp
 
 build/jestra_ctrl.vvp: rtl/jestra_ctrl.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s jestra_ctrl -o $@ $<
 
 # channel at typical and 10 nA, with a plot of the integrators over a frame
 channel: rtl

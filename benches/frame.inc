@@ -12,12 +12,21 @@ rrst rst_s int_rst {rsrc}
 rclk clk_s cmp_clk {rsrc}
 rpre pre_s preset {rsrc}
 
-* trim code, altered between frames by the bench's search
-vt7 trim7 0 dc {vdd}
-vt6 trim6 0 dc 0
-vt5 trim5 0 dc 0
-vt4 trim4 0 dc 0
-vt3 trim3 0 dc 0
-vt2 trim2 0 dc 0
-vt1 trim1 0 dc 0
-vt0 trim0 0 dc 0
+* trim code bits from the bench's code node vcode (volts equal the code)
+.func codebit(code, bit) {floor((code + 0.25)/2**bit) - 2*floor((code + 0.25)/2**(bit + 1))}
+bt7 trim7_s 0 v = {vdd}*codebit(v(vcode), 7)
+bt6 trim6_s 0 v = {vdd}*codebit(v(vcode), 6)
+bt5 trim5_s 0 v = {vdd}*codebit(v(vcode), 5)
+bt4 trim4_s 0 v = {vdd}*codebit(v(vcode), 4)
+bt3 trim3_s 0 v = {vdd}*codebit(v(vcode), 3)
+bt2 trim2_s 0 v = {vdd}*codebit(v(vcode), 2)
+bt1 trim1_s 0 v = {vdd}*codebit(v(vcode), 1)
+bt0 trim0_s 0 v = {vdd}*codebit(v(vcode), 0)
+rt7 trim7_s trim7 {rsrc}
+rt6 trim6_s trim6 {rsrc}
+rt5 trim5_s trim5 {rsrc}
+rt4 trim4_s trim4 {rsrc}
+rt3 trim3_s trim3 {rsrc}
+rt2 trim2_s trim2 {rsrc}
+rt1 trim1_s trim1 {rsrc}
+rt0 trim0_s trim0 {rsrc}

@@ -1,0 +1,62 @@
+.subckt bias vdd vss vcp iq imin itail ifolp ifoln ipre idac
+
+* constant-vgs core
+XM1 vx vr vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs for headroom
+XM2 pg vx vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, gm well above 1/r
+XM3 vx pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, small vsg at 1.62 v
+XM4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xm3
+XR1 vr vss vss sky130_fd_pr__res_high_po w=0.35 l=4620 $ 4.6 mohm, 100 na at tt
+XC1 vx vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole at vx, about 1 pf
+
+* start-up
+XMS1 pg pg vx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode, conducts while vx sits a vt below pg
+
+* nmos reference, 25 na
+XM5A n5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.5 as=4.5 pd=31.58 ps=31.58 $ series pair, 25 na from xm4
+XM5B ng pg n5 vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.5 as=4.5 pd=31.58 ps=31.58 $ drain half, raises output resistance
+XM6 ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, low vds needed at outputs
+
+* cascode bias, about 0.15 v above ng
+XM21 nc pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 25 na
+XM22 nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ high density, puts xm7 and xm8 near 0.15 v
+
+* nmos outputs
+XM7 n7 ng vss vss sky130_fd_pr__nfet_01v8 w=84 l=4 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ 10.5x xm6 for 0.25 ua at 0.15 v drain
+XM7C ifolp nc n7 vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ weak inversion cascode, fp may sit at 0.3 v
+XM8 n8 ng vss vss sky130_fd_pr__nfet_01v8 w=84 l=4 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ 10.5x xm6 for 0.25 ua at 0.15 v drain
+XM8C ifoln nc n8 vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ weak inversion cascode, fn may sit at 0.3 v
+XM9 itail ng vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=12.5 nf=1 ad=0.54 as=0.54 pd=4.3 ps=4.3 $ long, 2 na, tail too low for a cascode
+XM10 n10 ng vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 11.2 na at 0.15 v drain
+XM10C idac nc n10 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, idac follows vdd
+
+* pmos output
+XM11 ipre pg vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 5x xm4, 0.5 ua
+
+* vcp replica stack, 1 na
+XM12 vcp ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 na from the 25 na line
+XM13 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the copier diode
+XM14 vcp vcp pc pc sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the copier cascode
+
+* picoampere outputs
+XM19 n19 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 na, apart from the stack that starves at 1.62 v
+XM19C pq nc n19 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, drain follows vdd
+XM20 pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 na pmos diode
+XM15 n15 pq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.1 l=15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ hvt, 20 pa from the 1 na diode
+XM15C iq pq n15 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide cascode, leaves xm15 about 0.17 v
+XM16 n16 pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm20, 1 na
+XM16C nq pq n16 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide cascode, keeps xm16 saturated
+XM17 nq nq vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ deep weak inversion, gate line of imin
+XM18 n18 nq vss vss sky130_fd_pr__nfet_01v8 w=1.27 l=20 nf=1 ad=0.368 as=0.368 pd=3.12 ps=3.12 $ 20 pa from the 1 na diode
+XM18C imin nc n18 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, imin follows vdd
+
+* wire loads
+C1 vx vss 2f
+C2 vr vss 3f
+C3 pg vss 10f
+C4 ng vss 10f
+C5 nc vss 10f
+C6 pc vss 3f
+C7 pq vss 3f
+C8 nq vss 3f
+C9 vcp vss 5f
+.ends bias

@@ -1,0 +1,34 @@
+.subckt integrator vdd vss vmod vbl tail mp mpb mn mnb gp gpb rs rsb out_p out_n
+
+* correlation pair
+XMa da vmod tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to m_log
+XMb db vbl tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to m_bl
+
+* steering, mpy+ and mpy-
+* every switch is a pmos on the complement phase, so mp, mn, gp and rs stay unconnected
+XSan out_n mpb da vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least charge
+XSbp out_p mpb db vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least charge
+XSap out_p mnb da vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least charge
+XSbn out_n mnb db vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least charge
+
+* dump in gaps
+XSad dump gpb da vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least charge
+XSbd dump gpb db vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, least charge
+XMdump vdd vdd dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds dump near vdd - 0.5 v at i_tail
+
+* reset to vdd
+XRp out_p rsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt for low leakage, l=0.5 fails the ss model check
+XRn out_n rsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt for low leakage, l=0.5 fails the ss model check
+
+* integrating capacitors
+XC3 out_p vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pf
+XC2 out_n vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pf
+
+* wire loads
+Cwda da vss 2f
+Cwdb db vss 2f
+Cwtail tail vss 2f
+Cwdump dump vss 3f
+Cwop out_p vss 5f
+Cwon out_n vss 5f
+.ends integrator
