@@ -71,7 +71,7 @@ echo "gap_lag_ns = $&gap_lag_ns"
 meas tran laser_high_before_done max v(laser_sync) from=0 to=t_done
 meas tran t_laser_rise when v(laser_sync)=$half_s rise=1
 meas tran t_laser_fall when v(laser_sync)=$half_s fall=1
-let laser_before_cal = laser_high_before_done > half
+let laser_before_cal = laser_high_before_done gt half
 let laser_lag_us = (t_laser_rise - t_done) * 1e6
 let laser_width_us = (t_laser_fall - t_laser_rise) * 1e6
 let laser_frame_phase_us = (t_laser_rise - t_frame) * 1e6 - 6500

@@ -4,7 +4,9 @@
 vmpyp mpyp_s 0 pulse(0 {vdd} {tframe+2u} {tedge} {tedge} {48u-tedge} 100u)
 vmpyn mpyn_s 0 pulse(0 {vdd} {tframe+52u} {tedge} {tedge} {48u-tedge} 100u)
 vrst rst_s 0 pulse(0 {vdd} {tframe+1u} {tedge} {tedge} {1u-tedge} 500u)
-vclk clk_s 0 pulse(0 {vdd} {tframe+500u} {tedge} {tedge} {1u-tedge} 500u)
+vclk clk_raw 0 pulse(0 {vdd} {tframe+500u} {tedge} {tedge} {1u-tedge} 500u)
+vstrobes strobes 0 dc 1
+bclk clk_s 0 v = v(clk_raw)*v(strobes)
 vpre pre_s 0 pwl(0 {vdd} {tframe+1500u} {vdd} {tframe+1500u+tedge} 0)
 rmpyp mpyp_s mpy_p {rsrc}
 rmpyn mpyn_s mpy_n {rsrc}
@@ -12,7 +14,8 @@ rrst rst_s int_rst {rsrc}
 rclk clk_s cmp_clk {rsrc}
 rpre pre_s preset {rsrc}
 
-* trim code bits from the bench's code node vcode (volts equal the code)
+* trim code bits from the bench's code node vcode (volts equal the code); the strobe can be
+* switched off through node strobes
 .func codebit(code, bit) {floor((code + 0.25)/2**bit) - 2*floor((code + 0.25)/2**(bit + 1))}
 bt7 trim7_s 0 v = {vdd}*codebit(v(vcode), 7)
 bt6 trim6_s 0 v = {vdd}*codebit(v(vcode), 6)

@@ -45,10 +45,13 @@ hp sp 0 vop 1
 hn sn 0 von 1
 
 .control
+* values are carried across analyses in variables, since each analysis starts a new plot
 noise v(sp,sn) iac dec 5 1k 100k
-let density = onoise_spectrum[5]
+let density = noise1.onoise_spectrum[5]
+set density = $&density
 ac dec 5 1k 100k
 let gain = mag(v(sp,sn))[5]
+let density = $density
 let total = density^2 + 2*1.602e-19*ibg*gain^2
 let frame_noise_mv = sqrt(total*480u/2)/1p*1e3
 let shot_share = 2*1.602e-19*ibg*gain^2/total

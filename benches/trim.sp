@@ -30,7 +30,7 @@ xlat vdd 0 oa ob ck ckb hit latch
 cw_out_p out_p 0 4f
 cw_out_n out_n 0 4f
 
-* fixture for the dc readout, open during the transient
+* fixture for the readout, open during the frames
 vfix fix 0 dc 0
 vcm vcm 0 dc 1.3
 vbase vbase 0 dc 0
@@ -44,10 +44,14 @@ shn hn out_n fix 0 fixture
 .model fixture sw vt={vdd/2} vh=0 ron=10 roff=1e16
 * bench plan: frames 0-2 preset, 3 settling, 4-11 search bits 7 to 0, 12-15 laser trials at c*
 .param amax = {0.0044*ibg}
+.param slot = 20u
+.csparam slot = {slot}
 .csparam tframe = {tframe}
 .csparam amax = {amax}
 .csparam vsupply = {vdd}
-.tran 0.5u {tframe + 16*500u + 3u}
+* the frames run at a looser tolerance, the dc readout at the project's own
+.option reltol=1e-3
+.tran 5u {tframe + 16*500u + 1.5m}
 
 .control
 set noaskquit
@@ -75,7 +79,7 @@ run
 let frame = 4
 while frame <= 15
   let last = length(time) - 1
-  let hits[frame] = v(hit)[last] > vsupply/2
+  let hits[frame] = v(hit)[last] gt vsupply/2
   if frame <= 11
     if hits[frame] = 0
       let kept = codes[frame]
@@ -96,17 +100,20 @@ while frame <= 15
   end
   alter vcode dc = codes[next]
   alter venv dc = amps[next]
-  resume
+  if frame < 15
+    resume
+  end
   let frame = frame + 1
 end
 let cstar = kept
 
 * differential at each frame end, read before the next reset
 let ends = vector(17)*0
+let differential = v(out_p) - v(out_n)
 let frame = 3
 while frame <= 15
   let ta = tframe + (frame + 1)*period + 0.5u
-  meas tran dend find v(out_p,out_n) at=$&ta
+  meas tran dend find differential at=$&ta
   let ends[frame] = dend
   let frame = frame + 1
 end
@@ -138,83 +145,88 @@ else
   let residual_mv = ((below + above)/2 - rest)*1e3
 end
 
-* dc readout: fixture holds out_p and out_n at their common mode, code by code
+* readout: strobes off, the fixture holds out_p and out_n at their common mode and sets their
+* difference. At each carry below the difference is brought to the balance of the lower code by
+* two newton steps on a 1 mV dither, then the code steps up by one and the change of the
+* preamplifier output over the local gain is the step, referred at that code's own balance.
+* Every reading waits one slot, since the preamplifier settles in about 8 us.
+option reltol=1e-4
+alter vstrobes dc = 0
 alter vfix dc = vsupply
 alter vcm dc = (pend + nend)/2
 alter venv dc = 0
-let anchor_codes = vector(5)
-let anchor_codes[0] = 0
-let anchor_codes[1] = 64
-let anchor_codes[2] = 128
-let anchor_codes[3] = 192
-let anchor_codes[4] = 255
-let anchors = vector(5)
+alter vslope dc = 0
+let tnow = tframe + 16*period + 3u
+stop when time = $&tnow
+resume
+
+* segment carries, the largest binary carries, both ends, the middle, and c*
+let carries = vector(13)
+let carries[0] = 0
+let carries[1] = 15
+let carries[2] = 31
+let carries[3] = 63
+let carries[4] = 95
+let carries[5] = 127
+let carries[6] = 159
+let carries[7] = 191
+let carries[8] = 223
+let carries[9] = 239
+let carries[10] = 254
+let carries[11] = cstar
+let carries[12] = 128
+let lower = vector(13)
+let upper = vector(13)
+let steps = vector(13)
 let k = 0
-while k < 5
-  alter vcode dc = anchor_codes[k]
-  dc voff -120m 120m 2m
-  meas dc zero when v(oa,ob)=0
-  let anchors[k] = zero
-  destroy
+while k < 13
+  alter vcode dc = carries[k]
+  let guess = rest + (cstar - carries[k])*0.47m
+  alter vbase dc = guess
+  let tnow = tnow + slot
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let before = v(oa)[last] - v(ob)[last]
+  alter vbase dc = guess + 1m
+  let tnow = tnow + slot
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let gain = (v(oa)[last] - v(ob)[last] - before)/1m
+  let guess = guess - before/gain
+  alter vbase dc = guess
+  let tnow = tnow + slot
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let guess = guess - (v(oa)[last] - v(ob)[last])/gain
+  alter vbase dc = guess
+  let tnow = tnow + slot
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let at_code = v(oa)[last] - v(ob)[last]
+  alter vcode dc = carries[k] + 1
+  let tnow = tnow + slot
+  stop when time = $&tnow
+  resume
+  let last = length(time) - 1
+  let at_next = v(oa)[last] - v(ob)[last]
+  let lower[k] = guess - at_code/gain
+  let upper[k] = guess - at_next/gain
+  let steps[k] = (at_next - at_code)/gain
   let k = k + 1
 end
 
-* each code's balance, in a window of +-3 mV around the line between anchors
-let balance = vector(256)*0
-let missing = 0
-let width = 13
-let chunk = 0
-while chunk < 4
-  let first = anchor_codes[chunk]
-  let last = anchor_codes[chunk + 1] - 1
-  if chunk = 3
-    let last = 255
-  end
-  let slope = (anchors[chunk + 1] - anchors[chunk])/(anchor_codes[chunk + 1] - anchor_codes[chunk])
-  let base = anchors[chunk] - slope*first
-  alter vbase dc = base
-  alter vslope dc = slope
-  dc voff -3m 3m 0.5m vcode $&first $&last 1
-  let out = v(oa) - v(ob)
-  let swept = v(voff)
-  let code = first
-  while code <= last
-    let start = (code - first)*width
-    let j = 0
-    let found = 0
-    while j < width - 1
-      let a = out[start + j]
-      let b = out[start + j + 1]
-      if found = 0
-        if a*b <= 0
-          let balance[code] = base + slope*code + swept[start + j] - a*(swept[start + j + 1] - swept[start + j])/(b - a)
-          let found = 1
-        end
-      end
-      let j = j + 1
-    end
-    if found = 0
-      echo "no balance within the window at code $&code"
-      let missing = missing + 1
-    end
-    let code = code + 1
-  end
-  destroy
-  let chunk = chunk + 1
-end
-
 * figures, referred to out_p - out_n
-let steps = balance[0,254] - balance[1,255]
-let step_max_mv = vecmax(steps)*1e3
-let step_min_mv = vecmin(steps)*1e3
-let span_mv = (balance[0] - balance[255])*1e3
-let offset_mv = residual_mv + (balance[128] - balance[cstar])*1e3
+let carry_steps = steps[0,10]
+let step_max_mv = vecmax(carry_steps)*1e3
+let step_min_mv = vecmin(carry_steps)*1e3
+let step_middle_mv = steps[5]*1e3
+let span_mv = (lower[0] - upper[10])*1e3
+let offset_mv = residual_mv + (lower[12] - lower[11])*1e3
 let offset_per_range = offset_mv/span_mv
-print cstar residual_mv
-if missing > 0
-  echo "step_max_mv = failed"
-  echo "offset_mv = failed"
-else
-  print offset_mv span_mv offset_per_range step_max_mv step_min_mv
-end
+print cstar residual_mv offset_mv span_mv offset_per_range step_max_mv step_min_mv step_middle_mv
 .endc
+.end

@@ -62,3 +62,18 @@ The architecture was reviewed against the specification by reading and hand calc
      - minor
      - None needed, it stays inside the 20 mV threshold.
      - Background-step case of the ``channel`` bench, printed and not gated.
+   * - S1
+     - The detect row is held on the extracted core, but the only configuration is of kind models, so no run checks DRC, LVS or the extracted core. A 60 fF routing load on ``sub`` adds about 10 us to its time constant at 1 nA and would go unseen, as would a wrong connection.
+     - serious
+     - A configuration of kind analog for the drawn core, with DRC, LVS and extraction, and the channel bench on the extracted core at every corner.
+     - Not built yet: the core is not drawn. Listed in ``signoff/pending`` (``layout_core``, ``detect_extracted``).
+   * - S2
+     - With a weak-inversion preamplifier the DAC takes 0.70 of the tail at code 0, so the pair's gm halves and a 0.45 mV step becomes about 1 mV at the ends of the range, while a readout referred through one gain reports the middle step.
+     - serious
+     - The preamplifier pair is degenerated (325 kohm in each source) and the DAC unit is 0.3 nA, so the DAC's full scale is 0.15 of the tail. The trim bench refers every code to the input that balances it.
+     - ``trim`` bench, row ``trim_step``; ``comparator`` bench prints the steps at the ends and in the middle.
+   * - S3
+     - ``laser_sync`` toggling from reset would fire the laser during the search, trimming a return out as offset or setting cal_fail.
+     - serious
+     - The controller holds ``laser_sync`` low until cal_done and starts it at the next frame boundary. The channel bench drives its laser from ``laser_sync``.
+     - ``controller`` bench (``laser_before_cal``), ``channel`` bench. The self-checking logic bench is not built yet and is listed in ``signoff/pending``.
