@@ -14,7 +14,7 @@ build/jestra_ctrl.vvp: rtl/jestra_ctrl.sv
 
 # channel at typical and 10 nA, with a plot of the integrators over a frame
 channel: rtl
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --out build/channel
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=0 --out build/channel
 	$(PYTHON) doc/plot_channel.py build/channel doc/channel_frame.png
 
 # the whole sign-off, then the list of open items

@@ -54,6 +54,18 @@ while frame <= 31
   let frame = frame + 1
 end
 let false_frames = mean(decided[12,21])*10
+
+* every frame must start from a reset: a lost controller edge would show here first
+let resets_missed = 0
+let frame = 4
+while frame <= 31
+  let tr = tf0 + frame*framelen + 2.5u
+  meas tran afterreset find v(xdut.out_p) at=$&tr
+  if afterreset < vsupply - 20m
+    let resets_missed = resets_missed + 1
+  end
+  let frame = frame + 1
+end
 let missed_16db = 5 - mean(decided[22,26])*5
 let missed_20db = 5 - mean(decided[27,31])*5
 
@@ -98,7 +110,7 @@ foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 end
 
 print cal_time_ms f2_settled_ms bias_settled_ms failed code
-print false_frames missed_16db missed_20db
+print false_frames missed_16db missed_20db resets_missed
 print background_mv signal_16db_mv signal_20db_mv margin_16db_mv margin_20db_mv tail_mv
 
 * waveforms of the integrators for the datasheet plot

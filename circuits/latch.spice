@@ -1,6 +1,6 @@
 .subckt latch vdd vss oa ob ck ckb hit
 
-* strongarm, evaluates on ck high, ckb unused
+* strongarm, evaluates on ck high
 XM0 tn ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail, fast pull-down
 XM1 xa oa tn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, area for offset
 XM2 xb ob tn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, area for offset
@@ -16,10 +16,12 @@ XM9 xa ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=
 XM10 xb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
 
 * set-reset hold
-* both strongarm outputs drive equal inverters. a gate of the hold latch loads its input
-* differently in each latched state, which gave the latch a memory of its last decision.
-Xba outa vss vss vdd vdd seta sky130_fd_sc_hd__inv_1
-Xbb outb vss vss vdd vdd setb sky130_fd_sc_hd__inv_1
+* both strongarm outputs drive equal gates, since a gate of the hold latch loads its input
+* differently in each latched state and gave the latch a memory. the gates are closed by ckb
+* because precharging xa and xb pulls the high output down by charge sharing, which used to
+* reset the latch after a small-overdrive decision.
+Xba outa ckb vss vss vdd vdd seta sky130_fd_sc_hd__nor2_1
+Xbb outb ckb vss vss vdd vdd setb sky130_fd_sc_hd__nor2_1
 Xn1 setb hitb vss vss vdd vdd hit sky130_fd_sc_hd__nor2_1
 Xn2 seta hit vss vss vdd vdd hitb sky130_fd_sc_hd__nor2_1
 
