@@ -9,23 +9,17 @@ XM4 outb outa xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XM5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
 XM6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
 
-* precharge once ck and its copy delayed by about 4 ns are both low, so that the hold gates
-* below have closed well before the precharge can pull the high output down
-XRd ck ckr vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 100 kohm, with 50 fF about 5 ns
-XCd ckr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
-Xd1 ckr vss vss vdd vdd ckd1 sky130_fd_sc_hd__inv_1
-Xd2 ckd1 vss vss vdd vdd ckd sky130_fd_sc_hd__inv_1
-Xpg ck ckd vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
-XM7 outa pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
-XM8 outb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
-XM9 xa pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
-XM10 xb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
+* precharge while ck is low
+XM7 outa ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
+XM8 outb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
+XM9 xa ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
+XM10 xb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
 
 * set-reset hold
 * both strongarm outputs drive equal gates, since a gate of the hold latch loads its input
 * differently in each latched state and gave the latch a memory. the gates are closed by ckb
-* because precharging xa and xb pulls the high output down by charge sharing, which used to
-* reset the latch in some frames.
+* because precharging xa and xb pulls the high output down by charge sharing, and that dip
+* must not reach the hold latch.
 Xba outa ckb vss vss vdd vdd seta sky130_fd_sc_hd__nor2_1
 Xbb outb ckb vss vss vdd vdd setb sky130_fd_sc_hd__nor2_1
 Xn1 setb hitb vss vss vdd vdd hit sky130_fd_sc_hd__nor2_1
@@ -36,6 +30,5 @@ Cwouta outa vss 2f
 Cwoutb outb vss 2f
 Cwxa xa vss 1f
 Cwxb xb vss 1f
-Cwpre pre vss 2f
 Cwhit hit vss 2f
 .ends latch
