@@ -6,7 +6,7 @@ Jestra is one channel of a light-section range finder on SKY130 with 1.8 V devic
 Operation
 ---------
 
-The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 200 Hz and 320 Hz over background and corner. NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
+The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 247 Hz and 354 Hz over background and corner. NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
 
 An NMOS pair matched to M_log and M_bl takes Vmod and Vbl with a 2 nA tail, so its drain currents divide as I_log over I_bl. During MPY+ the pair's drains discharge C2 and C3, during MPY- they swap, and in the gaps both go to a dump node. Over a frame of five 100 us periods the common mode falls by about 0.48 V, and a laser in phase with MPY+ makes out_p - out_n positive. Two source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC on its outputs, a StrongARM latch and a set-reset latch give the decision ``hit`` at each frame's strobe.
 
@@ -73,7 +73,71 @@ laser_sync   out       10 kHz laser phase, low until the frame after cal_done
 Results
 -------
 
-RESULTS_TABLE
+The figures come from one run of ``make test`` (``signoff run signoff/jestra.toml``) on the schematic netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Where
+   * - Missed -16 dB frames after calibration, 1 nA to 100 nA
+     - 0
+     - 0
+     - every corner
+   * - Frame-end signal at -16 dB, smallest
+     -
+     - 63.3 mV (75.9 mV at tt)
+     - ss_cold, 1 nA
+   * - False frames in ten background frames
+     - 0
+     - 0
+     - every corner
+   * - Missed -20 dB frames (stretch)
+     - 0
+     - 0
+     - every corner
+   * - Calibration time from vdd at 1.62 V
+     - 10 ms
+     - 6.04 ms, 6.89 ms worst
+     - tt, ss_cold at 100 nA
+   * - Pair tail drain voltage at 1 nA
+     - 220 mV
+     - 262 mV
+     - ff_hot
+   * - Filter corner
+     - 100 Hz to 1 kHz
+     - 247 Hz to 354 Hz
+     - every corner, 1 nA and 100 nA
+   * - Largest trim step
+     - 1 mV
+     - 0.88 mV
+     - ss_cold, 57 of 60 samples
+   * - Untrimmed offset over trim range, sigma
+     - 0.25
+     - 0.069
+     - ff_hot
+   * - Offset after trim
+     - 1.5 mV
+     - 4.16 mV, 7 of 57 samples missed (open)
+     - tt and ff_hot
+   * - Supply current, photocurrent excluded
+     - 4 uA
+     - 1.28 uA at 1 nA, 1.53 uA at 100 nA
+     - tt
+   * - Bias start-up after vdd reaches 1.62 V
+     - 250 us
+     - 82 us
+     - ss_cold, 10 us ramp
+   * - Bias loop phase margin (estimate from the closed loop)
+     - 45 deg
+     - 76 deg
+     - every corner
+   * - Frame noise at the integrators (estimate from .noise)
+     -
+     - 2.2, 1.0 and 0.73 mV rms at 1, 10 and 100 nA
+     - tt
 
 Blocks
 ------

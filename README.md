@@ -15,9 +15,32 @@ The filter's corner is set by the gate bias of its pseudo-resistors (a 20 pA rep
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `make test` (the CI command, `signoff run signoff/jestra.toml`) on the schematic netlists, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Trim rows use 20 fixed mismatch seeds at each corner.
 
-Every figure comes from the schematic netlists in `circuits/` (the core is not drawn yet), simulated in ngspice with the kit's models through `signoff`. The `run` column names the command that made the figure.
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Missed -16 dB frames after calibration, 1 nA, 10 nA, 100 nA | 0 | 0 | every corner |
+| Smallest frame-end signal at -16 dB | | 63.3 mV | ss_cold, 1 nA |
+| Margin of that signal over the threshold (44 nominal steps) | | 43.4 mV | ss_cold, 1 nA |
+| False frames in ten background frames | 0 | 0 | every corner, 1 nA to 100 nA |
+| Missed -20 dB frames (stretch) | 0 | 0 | every corner |
+| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms (6.89 ms worst) | tt (ss_cold, 100 nA) |
+| Pair tail drain voltage at 1 nA | 220 mV or more | 262 mV | ff_hot |
+| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 247 Hz to 354 Hz | ss_cold 100 nA to ff_hot 1 nA |
+| Largest trim step, referred to out_p - out_n | 1 mV | 0.88 mV | ss_cold (57 of 60 samples, see below) |
+| Untrimmed offset over trim range, sigma | 0.25 | 0.069 | ff_hot |
+| Offset after trim, every seed | 1.5 mV | 4.16 mV, missed in 7 of 57 samples | tt and ff_hot |
+| Supply current, photocurrent excluded | 4 uA | 1.28 uA (1 nA), 1.53 uA (100 nA) | tt |
+| Bias start-up after vdd reaches 1.62 V | 250 us | 82 us | ss_cold, 10 us ramp |
+| Bias loop phase margin (closed-loop estimate) | 45 deg | 76 deg | every corner |
+| Frame noise at the integrators (estimate from .noise) | | 2.2, 1.0 and 0.73 mV rms | tt, 1, 10 and 100 nA |
+| Dark pixel, -16 dB return of 1 nA (printed) | | 5 of 5 frames missed | tt |
+| Laser ten times the background (printed) | | 0 missed | tt, 10 nA |
+| Background doubling after calibration (printed) | | 0 false | tt, 10 nA |
+
+Three trim samples (tt seed 14, ss_cold seed 20, ff_hot seed 13) end in ngspice errors: a stop condition of their search was passed over and the run went on to its end, so signoff voids them and the trim rows stand open. The offset after trim misses its limit in some seeds because the comparator's hold latch can change state as the strobe falls (`doc/failures.rst`). Both stand in `signoff/pending`, with the real-number model, the logic bench and flow, the drawn core and the planted faults, which are not built yet.
+
+Every figure comes from the schematic netlists in `circuits/` (the core is not drawn yet), simulated in ngspice with the kit's models through `signoff`.
 
 ## Commands
 
@@ -28,7 +51,7 @@ make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the
 
 `make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs Python with NumPy and Matplotlib.
 
-CI_TIME
+The whole CI (`.ci/run` in a fresh clone with an empty HOME) took 34 minutes on this machine's 8 cores, 247 CPU-minutes in all. A channel run takes about 5 CPU-minutes and a trim sample about 3, above the 3 and 1 of the budget.
 
 ## Files
 
