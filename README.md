@@ -15,28 +15,28 @@ The filter's corner is set by the gate bias of its pseudo-resistors (a 20 pA rep
 
 ## Results
 
-All figures below come from one run of `make test` (the CI command, `signoff run signoff/jestra.toml`) on the schematic netlists, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Trim rows use 20 fixed mismatch seeds at each corner.
+All figures below come from one CI run of `make test` (`signoff run signoff/jestra.toml`) at revision a120598, whose circuits and benches this revision keeps, on the schematic netlists, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Trim rows use 20 fixed mismatch seeds at each corner.
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Missed -16 dB frames after calibration, 1 nA, 10 nA, 100 nA | 0 | 0 | every corner |
-| Smallest frame-end signal at -16 dB | | 63.3 mV | ss_cold, 1 nA |
-| Margin of that signal over the threshold (44 nominal steps) | | 43.4 mV | ss_cold, 1 nA |
-| False frames in ten background frames | 0 | 0 | every corner, 1 nA to 100 nA |
-| Missed -20 dB frames (stretch) | 0 | 0 | every corner |
-| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms (6.89 ms worst) | tt (ss_cold, 100 nA) |
-| Pair tail drain voltage at 1 nA | 220 mV or more | 262 mV | ff_hot |
-| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 247 Hz to 354 Hz | ss_cold 100 nA to ff_hot 1 nA |
-| Largest trim step, referred to out_p - out_n | 1 mV | 0.88 mV | ss_cold (57 of 60 samples, see below) |
-| Untrimmed offset over trim range, sigma | 0.25 | 0.069 | ff_hot |
-| Offset after trim, every seed | 1.5 mV | 4.16 mV, missed in 7 of 57 samples | tt and ff_hot |
-| Supply current, photocurrent excluded | 4 uA | 1.28 uA (1 nA), 1.53 uA (100 nA) | tt |
-| Bias start-up after vdd reaches 1.62 V | 250 us | 82 us | ss_cold, 10 us ramp |
-| Bias loop phase margin (closed-loop estimate) | 45 deg | 76 deg | every corner |
-| Frame noise at the integrators (estimate from .noise) | | 2.2, 1.0 and 0.73 mV rms | tt, 1, 10 and 100 nA |
-| Dark pixel, -16 dB return of 1 nA (printed) | | 5 of 5 frames missed | tt |
-| Laser ten times the background (printed) | | 0 missed | tt, 10 nA |
-| Background doubling after calibration (printed) | | 0 false | tt, 10 nA |
+| Figure | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Missed -16 dB frames after calibration, 1 nA, 10 nA, 100 nA | 0 | 0 | every corner | schematic |
+| Smallest frame-end signal at -16 dB | | 63.3 mV | ss_cold, 1 nA | schematic |
+| Margin of that signal over the threshold (44 nominal steps) | | 43.4 mV | ss_cold, 1 nA | schematic |
+| False frames in ten background frames | 0 | 0 | every corner, 1 nA to 100 nA | schematic |
+| Missed -20 dB frames (stretch) | 0 | 0 | every corner | schematic |
+| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms (6.89 ms worst) | tt (ss_cold, 100 nA) | schematic |
+| Pair tail drain voltage at 1 nA | 220 mV or more | 262 mV | ff_hot | schematic |
+| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 247 Hz to 354 Hz | ss_cold 100 nA to ff_hot 1 nA | schematic |
+| Largest trim step, referred to out_p - out_n | 1 mV | 0.88 mV | ss_cold (57 of 60 samples, see below) | schematic |
+| Untrimmed offset over trim range, sigma | 0.25 | 0.069 | ff_hot | schematic |
+| Offset after trim, every seed | 1.5 mV | 4.16 mV, missed in 7 of 57 samples | tt and ff_hot | schematic |
+| Supply current, photocurrent excluded | 4 uA | 1.28 uA (1 nA), 1.53 uA (100 nA) | tt | schematic |
+| Bias start-up after vdd reaches 1.62 V | 250 us | 82 us | ss_cold, 10 us ramp | schematic |
+| Bias loop phase margin (closed-loop estimate) | 45 deg | 76 deg | every corner | schematic |
+| Frame noise at the integrators (estimate from .noise) | | 2.2, 1.0 and 0.73 mV rms | tt, 1, 10 and 100 nA | schematic |
+| Dark pixel, -16 dB return of 1 nA (printed) | | 5 of 5 frames missed | tt | schematic |
+| Laser ten times the background (printed) | | 0 missed | tt, 10 nA | schematic |
+| Background doubling after calibration (printed) | | 0 false | tt, 10 nA | schematic |
 
 Three trim samples (tt seed 14, ss_cold seed 20, ff_hot seed 13) end in ngspice errors: a stop condition of their search was passed over and the run went on to its end, so signoff voids them and the trim rows stand open. The offset after trim misses its limit in some seeds because the comparator's hold latch can change state as the strobe falls (`doc/failures.rst`). Both stand in `signoff/pending`, with the real-number model, the logic bench and flow, the drawn core and the planted faults, which are not built yet.
 
@@ -63,4 +63,4 @@ The whole CI (`.ci/run` in a fresh clone with an empty HOME) took 34 minutes on 
 | `signoff/` | `jestra.toml`, the project's copy of the locked limits, and `pending` |
 | `doc/` | `design_review.rst`, `failures.rst`, the plot script |
 
-The controller's ports and timing, the block ports and the benches are described in `doc/datasheet.rst`.
+The ports of the channel and of the controller, the frame timing and the main sizes of each block are in `doc/datasheet.rst`.
