@@ -51,7 +51,7 @@ make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the
 
 `make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs Python with NumPy and Matplotlib.
 
-The whole CI (`.ci/run` in a fresh clone with an empty HOME) took 34 minutes on this machine's 8 cores, 247 CPU-minutes in all. A channel run takes about 5 CPU-minutes and a trim sample about 3, above the 3 and 1 of the budget.
+The whole CI (`.ci/run` in a fresh clone with an empty HOME) took 30 minutes on this machine's 8 cores, 218 CPU-minutes in all, and ended SIGNOFF OPEN. A channel run takes about 5 CPU-minutes and a trim sample about 3, above the 3 and 1 of the budget.
 
 ## Files
 
