@@ -3,82 +3,130 @@ jestra channel: start-up, calibration, background, -16 dB and -20 dB frames
 .include ctrl.inc
 .include photodiode.inc
 
-* mode 0 is the normal run; 1 dark (no background, a -16 dB return of 1 nA), 2 a laser of ten times
-* the background, 3 the background doubling at frame 17 after calibration
+* mode 0 is the normal run: ten background frames after calibration, five at -16 dB, five at -20 dB.
+* The cases run seven frames after calibration. Mode 1 is a dark pixel (no background, a return of
+* 0.16 ibg from frame 14), 2 a laser of ten times the background from frame 14, 3 the background
+* doubling and 4 the background halving at the start of frame 14.
 .param ibg=10n mode=0 tramp=100u
 .param t162 = {tramp*1.62/vdd}
 .param t_rst = {t162 + 20u}
-.param framelen = 500u
+.param ncal = {floor(ctrl_cal_done/ctrl_frame)}
+.param nbg = {mode == 0 ? 10 : 2}
+.param n16 = {mode == 0 ? 5 : (mode <= 2 ? 5 : 0)}
+.param n20 = {mode == 0 ? 5 : 0}
+.param nafter = {mode == 0 ? 20 : 7}
+.param nframes = {ncal + nafter}
 .param tf0 = {tframe0}
-.param te16 = {tf0 + 22*framelen - 25u}
-.param te20 = {tf0 + 27*framelen - 25u}
-.param testep = {tf0 + 17*framelen - 25u}
+.param te16 = {tf0 + (ncal + nbg)*framelen - 25u}
+.param te20 = {tf0 + (ncal + nbg + n16)*framelen - 25u}
+.param tstep = {tf0 + (ncal + 2)*framelen - 25u}
+.param before = {mode == 1 ? 0 : 1}
+.param after = {mode == 3 ? 2 : (mode == 4 ? 0.5 : before)}
+.param m16 = {mode == 2 ? 10 : 0.16}
+.param m20 = {mode == 0 ? 0.10 : m16}
 .csparam tf0 = {tf0}
+.csparam te16 = {te16}
 .csparam t162 = {t162}
 .csparam framelen = {framelen}
 .csparam vsupply = {vdd}
+.csparam ncal = {ncal}
+.csparam nbg = {nbg}
+.csparam n16 = {n16}
+.csparam n20 = {n20}
+.csparam nframes = {nframes}
+.csparam tcycle = {tcycle}
+.csparam ctrl_period = {ctrl_period}
+.csparam ctrl_frame_periods = {ctrl_frame/ctrl_period}
+.csparam ctrl_strobe_end = {ctrl_strobe_end}
+.csparam ctrl_reset = {ctrl_reset}
+.csparam ctrl_reset_end = {ctrl_reset_end}
+.csparam ctrl_mpy_p = {ctrl_mpy_p}
+.csparam ctrl_mpy_p_end = {ctrl_mpy_p_end}
+.csparam ctrl_mpy_n = {ctrl_mpy_n}
+.csparam ctrl_mpy_n_end = {ctrl_mpy_n_end}
+.csparam ctrl_decide = {ctrl_decide}
 
 * supply ramp and light
+* the background rises with the supply, because a full photocurrent at zero supply forward-biases
+* the photodiode, and the solver stalled on pd when the copier took over (ss_cold, 1 nA)
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vbg bg 0 pwl(0 {mode == 1 ? 0 : ibg} {testep} {mode == 1 ? 0 : ibg} {testep + 1u} {mode == 1 ? 0 : (mode == 3 ? 2*ibg : ibg)})
-venv env 0 pwl(0 0 {te16} 0 {te16 + 1u} {mode == 2 ? 10*ibg : (mode == 1 ? 0.16n : 0.16*ibg)}
-+ {te20} {mode == 2 ? 10*ibg : (mode == 1 ? 0.16n : 0.16*ibg)} {te20 + 1u} {mode == 2 ? 10*ibg : (mode == 1 ? 0.10n : 0.10*ibg)})
+vbg bg 0 pwl(0 0 {tramp} {before*ibg} {tstep} {before*ibg} {tstep + 1u} {after*ibg})
+venv env 0 pwl(0 0 {te16} 0 {te16 + 1u} {m16*ibg} {te20} {m16*ibg} {te20 + 1u} {m20*ibg})
 rlaser laser_sync light 20k
 claser light 0 1p
 
 xdut vdd 0 pd mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 hit channel
 
-* the decisions carry tens of millivolts of margin, so a looser tolerance serves and runs
-* about 2.5 times faster than the project's 1e-4
-.option reltol=1e-3
-.tran 2u {tf0 + 32*framelen + 60u}
+* the frame signals agree within 0.1% with a run at the project's reltol of 1e-4, so a looser
+* tolerance serves. Gear integration, because trapezoidal steps rang on the strobe and let numerical
+* kickback decide the latch near balance; klu solves this matrix faster than the default.
+.option reltol=1e-3 klu method=gear
+.tran {ctrl_step} {tf0 + nframes*framelen + 60u}
 .save v(detect) v(cal_done) v(cal_fail) v(xdut.out_p) v(xdut.out_n) v(xdut.xcore.f2) v(xdut.xbias.vr)
 + v(xdut.itail) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(hit) v(pd)
++ v(xdut.ck) v(xdut.rs) v(xdut.mp) v(xdut.mn)
 
 .control
 set noaskquit
 run
 
 * decisions: detect holds the decision of the frame before
-let decided = vector(32)*0
-let ends = vector(32)*0
+let decided = vector(nframes)*0
+let ends = vector(nframes)*0
 let differential = v(xdut.out_p) - v(xdut.out_n)
-let frame = 12
-while frame <= 31
-  let ta = tf0 + (frame + 1)*framelen + 50u
+let frame = ncal
+while frame < nframes
+  let ta = tf0 + (frame + 1)*framelen + (ctrl_decide + 5)*tcycle
   meas tran said find v(detect) at=$&ta
   let decided[frame] = said gt vsupply/2
-  let te = tf0 + (frame + 1)*framelen + 0.5u
+  let te = tf0 + (frame + 1)*framelen + 0.5*tcycle
   meas tran difference find differential at=$&te
   let ends[frame] = difference
   let frame = frame + 1
 end
-let false_frames = mean(decided[12,21])*10
+let first16 = ncal + nbg
+let last_bg = first16 - 1
+let false_frames = mean(decided[ncal,last_bg])*nbg
+let background_mv = vecmax(ends[ncal,last_bg])*1e3
+let background_low_mv = vecmin(ends[ncal,last_bg])*1e3
+if n16 gt 0
+  let last16 = first16 + n16 - 1
+  let missed_16db = n16 - mean(decided[first16,last16])*n16
+  let signal_16db_mv = vecmin(ends[first16,last16])*1e3
+  print missed_16db signal_16db_mv
+end
+if n20 gt 0
+  let first20 = first16 + n16
+  let last20 = first20 + n20 - 1
+  let missed_20db = n20 - mean(decided[first20,last20])*n20
+  let signal_20db_mv = vecmin(ends[first20,last20])*1e3
 
-* every frame must start from a reset: a lost controller edge would show here first
+* margin over the threshold, taken as 44 nominal steps of 0.45 mV
+  let margin_16db_mv = signal_16db_mv - background_mv - 44*0.45
+  let margin_20db_mv = signal_20db_mv - background_mv - 44*0.45
+  print missed_20db signal_20db_mv margin_16db_mv margin_20db_mv
+end
+
+* every frame must start from a reset
 let resets_missed = 0
-let frame = 4
-while frame <= 31
-  let tr = tf0 + frame*framelen + 2.5u
+let frame = 1
+while frame < nframes
+  let tr = tf0 + frame*framelen + (ctrl_reset_end + 0.5)*tcycle
   meas tran afterreset find v(xdut.out_p) at=$&tr
-  if afterreset < vsupply - 20m
+  if afterreset lt vsupply - 20m
     let resets_missed = resets_missed + 1
   end
   let frame = frame + 1
 end
-let missed_16db = 5 - mean(decided[22,26])*5
-let missed_20db = 5 - mean(decided[27,31])*5
 
-* frame-end differential; the threshold is taken as 44 nominal steps of 0.45 mV
-let background_mv = vecmax(ends[12,21])*1e3
-let signal_16db_mv = vecmin(ends[22,26])*1e3
-let signal_20db_mv = vecmin(ends[27,31])*1e3
-let margin_16db_mv = signal_16db_mv - background_mv - 44*0.45
-let margin_20db_mv = signal_20db_mv - background_mv - 44*0.45
+* edges at the switch drivers, counted by benches/edges.py
+let half = vsupply/2
+let last = length(time) - 1
+wrdata edges.txt v(xdut.ck) v(xdut.rs) v(xdut.mp) v(xdut.mn)
+echo "$&tf0 $&nframes $&vsupply" > edges_origin.txt
 
 * calibration time: cal_done, filter within 1 mV, bias within 2 percent
-let tref = tf0 + 22*framelen - 25u
-let half = vsupply/2
+let tref = te16
 meas tran caldone when v(cal_done)=$&half rise=1
 meas tran f2end find v(xdut.xcore.f2) at=$&tref
 meas tran vrend find v(xdut.xbias.vr) at=$&tref
@@ -95,26 +143,25 @@ let cal_time_ms = (vecmax(latest) - t162)*1e3
 let f2_settled_ms = (f2settled - t162)*1e3
 let bias_settled_ms = (biassettled - t162)*1e3
 
-* tail headroom over the detection frames, calibration result
-let tfirst = tf0 + 12*framelen
-let tlast = tf0 + 32*framelen
+* tail headroom over the frames after calibration, calibration result
+let tfirst = tf0 + ncal*framelen
+let tlast = tf0 + nframes*framelen
 meas tran tailmin min v(xdut.itail) from=$&tfirst to=$&tlast
 let tail_mv = tailmin*1e3
-let finish = length(time) - 1
-let failed = v(cal_fail)[finish] gt vsupply/2
+let failed = v(cal_fail)[last] gt half
 let code = 0
 let bit = 0
 foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
-  let code = code + 2^bit*(v($node)[finish] gt vsupply/2)
+  let code = code + 2^bit*(v($node)[last] gt half)
   let bit = bit + 1
 end
 
 print cal_time_ms f2_settled_ms bias_settled_ms failed code
-print false_frames missed_16db missed_20db resets_missed
-print background_mv signal_16db_mv signal_20db_mv margin_16db_mv margin_20db_mv tail_mv
+print false_frames resets_missed
+print background_mv background_low_mv tail_mv
 
 * waveforms of the integrators for the datasheet plot
-let tplot = tf0 + 12*framelen
+let tplot = tf0 + ncal*framelen
 echo "tframe_plot = $&tplot"
 wrdata integrators.txt v(xdut.out_p) v(xdut.out_n)
 .endc

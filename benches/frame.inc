@@ -1,21 +1,22 @@
-* bench-driven frame controls: 100 us periods, five to a frame, first frame at {tframe}
+* bench-driven frame controls with the controller's timing from build/ctrl_timing.inc, first frame
+* at {tframe}; the strobe of frame k+1 decides frame k
 * the channel's logic inputs are fed through 1 kohm with 5 ns edges, as from a pad driver
-.param tedge=5n rsrc=1k
-vmpyp mpyp_s 0 pulse(0 {vdd} {tframe+2u} {tedge} {tedge} {48u-tedge} 100u)
-vmpyn mpyn_s 0 pulse(0 {vdd} {tframe+52u} {tedge} {tedge} {48u-tedge} 100u)
-vrst rst_s 0 pulse(0 {vdd} {tframe+1u} {tedge} {tedge} {1u-tedge} 500u)
-vclk clk_raw 0 pulse(0 {vdd} {tframe+500u} {tedge} {tedge} {1u-tedge} 500u)
-vstrobes strobes 0 dc 1
-bclk clk_s 0 v = v(clk_raw)*v(strobes)
-vpre pre_s 0 pwl(0 {vdd} {tframe+1500u} {vdd} {tframe+1500u+tedge} 0)
+.include ../build/ctrl_timing.inc
+.param tedge=5n rsrc=1k tcycle=1u
+.param framelen = {ctrl_frame*tcycle}
+.param period = {ctrl_period*tcycle}
+vmpyp mpyp_s 0 pulse(0 {vdd} {tframe + ctrl_mpy_p*tcycle} {tedge} {tedge} {(ctrl_mpy_p_end - ctrl_mpy_p)*tcycle - tedge} {period})
+vmpyn mpyn_s 0 pulse(0 {vdd} {tframe + ctrl_mpy_n*tcycle} {tedge} {tedge} {(ctrl_mpy_n_end - ctrl_mpy_n)*tcycle - tedge} {period})
+vrst rst_s 0 pulse(0 {vdd} {tframe + ctrl_reset*tcycle} {tedge} {tedge} {(ctrl_reset_end - ctrl_reset)*tcycle - tedge} {framelen})
+vclk clk_s 0 pulse(0 {vdd} {tframe + framelen} {tedge} {tedge} {ctrl_strobe_end*tcycle - tedge} {framelen})
+vpre pre_s 0 pwl(0 {vdd} {tframe + ctrl_preset_end*tcycle} {vdd} {tframe + ctrl_preset_end*tcycle + tedge} 0)
 rmpyp mpyp_s mpy_p {rsrc}
 rmpyn mpyn_s mpy_n {rsrc}
 rrst rst_s int_rst {rsrc}
 rclk clk_s cmp_clk {rsrc}
 rpre pre_s preset {rsrc}
 
-* trim code bits from the bench's code node vcode (volts equal the code); the strobe can be
-* switched off through node strobes
+* trim code bits from the bench's code node vcode (volts equal the code)
 .func codebit(code, bit) {floor((code + 0.25)/2**bit) - 2*floor((code + 0.25)/2**(bit + 1))}
 bt7 trim7_s 0 v = {vdd}*codebit(v(vcode), 7)
 bt6 trim6_s 0 v = {vdd}*codebit(v(vcode), 6)

@@ -14,7 +14,7 @@ jestra trim search, residual and DAC steps from one sample
 
 * supply and light
 vdd vdd 0 dc {vdd}
-vlaser light 0 pulse(0 {vdd} {tframe} 20n 20n {50u-20n} 100u)
+vlaser light 0 pulse(0 {vdd} {tframe} 20n 20n {period/2 - 20n} {period})
 venv env 0 dc 0
 vbg bg 0 dc {ibg}
 
@@ -42,45 +42,61 @@ bhn hn 0 v = v(vcm) - 0.5*(v(vbase) + v(vslope)*v(vcode) + v(voff))
 shp hp out_p fix 0 fixture
 shn hn out_n fix 0 fixture
 .model fixture sw vt={vdd/2} vh=0 ron=10 roff=1e16
-* bench plan: frames 0-2 preset, 3 settling, 4-11 search bits 7 to 0, 12-15 laser trials at c*
-.param amax = {0.0044*ibg}
+* bench plan: frames 0 to 2 preset, 3 settling, 4 to 11 search bits 7 to 0, 12 to 14 laser
+* trials at c*
+.param nframes = 15
+.param amax = {0.0022*ibg}
 .param slot = 20u
 .csparam slot = {slot}
 .csparam tframe = {tframe}
+.csparam framelen = {framelen}
+.csparam nframes = {nframes}
+.csparam tread = {(ctrl_strobe_end + 0.5)*tcycle}
 .csparam amax = {amax}
 .csparam vsupply = {vdd}
-* the frames run at a looser tolerance, the dc readout at the project's own
-.option reltol=1e-3
-.tran 5u {tframe + 16*500u + 1.5m}
+.csparam tedge = {tedge}
+.csparam period = {period}
+.csparam mpy_p_at = {ctrl_mpy_p*tcycle}
+.csparam mpy_n_at = {ctrl_mpy_n*tcycle}
+.csparam mpy_p_width = {(ctrl_mpy_p_end - ctrl_mpy_p)*tcycle - tedge}
+.csparam mpy_n_width = {(ctrl_mpy_n_end - ctrl_mpy_n)*tcycle - tedge}
+* the frames run at a looser tolerance, the dc readout at the project's own. Gear integration,
+* because trapezoidal steps rang on the strobe and let numerical kickback decide the latch near balance.
+.option reltol=1e-3 klu method=gear
+.save v(hit) v(out_p) v(out_n) v(oa) v(ob)
+.tran 10u {tframe + nframes*framelen + 2m}
 
 .control
 set noaskquit
-let period = 500u
 
-* stop just after each strobe, from frame 5 to frame 16
-let k = 5
-while k <= 16
-  let ts = tframe + k*period + 1.5u
-  stop when time = $&ts
-  let k = k + 1
-end
+* the preset frames integrate nothing, so the steering starts with the settling frame, which
+* saves their switching edges
+let start = tframe + 3*framelen + mpy_p_at
+alter @vmpyp[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_p_width $&period ]
+let start = tframe + 3*framelen + mpy_n_at
+alter @vmpyn[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_n_width $&period ]
 
-* successive approximation, one frame a bit, then the laser trials
-let hits = vector(17)*0
-let codes = vector(17)*0 + 128
-let amps = vector(17)*0
+* successive approximation, one frame a bit, then the laser trials. Each stop is set just before
+* the resume that needs it, and stops at the first step past its time, so none can be passed over.
+let first = 4
+let lastbit = first + 7
+let lasttrial = nframes - 1
+let hits = vector(nframes)*0
+let codes = vector(nframes)*0 + 128
+let amps = vector(nframes)*0
 let kept = 0
 let low = 0
 let high = amax
-let codes[4] = 128
 alter vcode dc = 128
+let tstop = tframe + (first + 1)*framelen + tread
+stop when time gt $&tstop
 run
 
-let frame = 4
-while frame <= 15
+let frame = first
+while frame <= lasttrial
   let last = length(time) - 1
   let hits[frame] = v(hit)[last] gt vsupply/2
-  if frame <= 11
+  if frame <= lastbit
     if hits[frame] = 0
       let kept = codes[frame]
     end
@@ -92,15 +108,18 @@ while frame <= 15
     end
   end
   let next = frame + 1
-  if next <= 11
-    let codes[next] = kept + 2^(11 - next)
+  if next <= lastbit
+    let codes[next] = kept + 2^(lastbit - next)
   else
     let codes[next] = kept
     let amps[next] = (low + high)/2
   end
-  alter vcode dc = codes[next]
-  alter venv dc = amps[next]
-  if frame < 15
+  if frame < lasttrial
+    alter vcode dc = codes[next]
+    alter venv dc = amps[next]
+    delete all
+    let tstop = tframe + (next + 1)*framelen + tread
+    stop when time gt $&tstop
     resume
   end
   let frame = frame + 1
@@ -108,31 +127,31 @@ end
 let cstar = kept
 
 * differential at each frame end, read before the next reset
-let ends = vector(17)*0
+let ends = vector(nframes)*0
 let differential = v(out_p) - v(out_n)
-let frame = 3
-while frame <= 15
-  let ta = tframe + (frame + 1)*period + 0.5u
+let frame = 0
+while frame <= lasttrial
+  let ta = tframe + (frame + 1)*framelen + 0.5u
   meas tran dend find differential at=$&ta
   let ends[frame] = dend
   let frame = frame + 1
 end
-let tend = tframe + 12*period + 0.5u
+let tend = tframe + (lastbit + 1)*framelen + 0.5u
 meas tran pend find v(out_p) at=$&tend
 meas tran nend find v(out_n) at=$&tend
-let rest = ends[11]
+let rest = ends[lastbit]
 
 * residual: the frame-end signal at which code c* trips
 let below = rest
 let above = 1
-let frame = 12
-while frame <= 15
+let frame = lastbit + 1
+while frame <= lasttrial
   if hits[frame] = 1
-    if ends[frame] < above
+    if ends[frame] lt above
       let above = ends[frame]
     end
   else
-    if ends[frame] > below
+    if ends[frame] gt below
       let below = ends[frame]
     end
   end
@@ -145,87 +164,103 @@ else
   let residual_mv = ((below + above)/2 - rest)*1e3
 end
 
-* readout: strobes off, the fixture holds out_p and out_n at their common mode and sets their
-* difference. At each carry below the difference is brought to the balance of the lower code by
-* two newton steps on a 1 mV dither, then the code steps up by one and the change of the
-* preamplifier output over the local gain is the step, referred at that code's own balance.
-* Every reading waits one slot, since the preamplifier settles in about 8 us.
+* readout: strobe, reset, steering and laser off, and the fixture holds out_p and out_n at their
+* common mode and sets their difference. At each carry below the difference is brought to the
+* balance of the lower code by a newton step on a 1 mV dither, then the code steps up by one and
+* the change of the preamplifier output over the local gain is the step, referred at that code's
+* own balance. Every reading waits one slot, since the preamplifier settles in about 8 us.
 option reltol=1e-4
-alter vstrobes dc = 0
+alter @vlaser[pulse] = [ 0 0 0 1n 1n 1n 1 ]
+alter @vmpyp[pulse] = [ 0 0 0 1n 1n 1n 1 ]
+alter @vmpyn[pulse] = [ 0 0 0 1n 1n 1n 1 ]
+alter @vrst[pulse] = [ 0 0 0 1n 1n 1n 1 ]
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 1 ]
 alter vfix dc = vsupply
 alter vcm dc = (pend + nend)/2
 alter venv dc = 0
 alter vslope dc = 0
-let tnow = tframe + 16*period + 3u
-stop when time = $&tnow
+let tnow = tframe + nframes*framelen + 3u
+delete all
+stop when time gt $&tnow
 resume
 
-* segment carries, the largest binary carries, both ends, the middle, and c*
-let carries = vector(13)
+* every kind of carry at both ends of the range (the binary carries 1, 3, 7 and 15 and their
+* mirror images at the top), every segment carry, the middle, then c* and 128 for the offset
+let carries = vector(19)
 let carries[0] = 0
-let carries[1] = 15
-let carries[2] = 31
-let carries[3] = 63
-let carries[4] = 95
-let carries[5] = 127
-let carries[6] = 159
-let carries[7] = 191
-let carries[8] = 223
-let carries[9] = 239
-let carries[10] = 254
-let carries[11] = cstar
-let carries[12] = 128
-let lower = vector(13)
-let upper = vector(13)
-let steps = vector(13)
+let carries[1] = 1
+let carries[2] = 3
+let carries[3] = 7
+let carries[4] = 15
+let carries[5] = 31
+let carries[6] = 63
+let carries[7] = 95
+let carries[8] = 127
+let carries[9] = 159
+let carries[10] = 191
+let carries[11] = 223
+let carries[12] = 239
+let carries[13] = 247
+let carries[14] = 251
+let carries[15] = 253
+let carries[16] = 254
+let carries[17] = cstar
+let carries[18] = 128
+let lower = vector(19)
+let upper = vector(19)
+let steps = vector(19)
+let per_code = 0.47m
 let k = 0
-while k < 13
+while k < 19
   alter vcode dc = carries[k]
-  let guess = rest + (cstar - carries[k])*0.47m
+  let guess = rest + (cstar - carries[k])*per_code
   alter vbase dc = guess
   let tnow = tnow + slot
-  stop when time = $&tnow
+  delete all
+  stop when time gt $&tnow
   resume
   let last = length(time) - 1
   let before = v(oa)[last] - v(ob)[last]
   alter vbase dc = guess + 1m
   let tnow = tnow + slot
-  stop when time = $&tnow
+  delete all
+  stop when time gt $&tnow
   resume
   let last = length(time) - 1
   let gain = (v(oa)[last] - v(ob)[last] - before)/1m
   let guess = guess - before/gain
   alter vbase dc = guess
   let tnow = tnow + slot
-  stop when time = $&tnow
-  resume
-  let last = length(time) - 1
-  let guess = guess - (v(oa)[last] - v(ob)[last])/gain
-  alter vbase dc = guess
-  let tnow = tnow + slot
-  stop when time = $&tnow
+  delete all
+  stop when time gt $&tnow
   resume
   let last = length(time) - 1
   let at_code = v(oa)[last] - v(ob)[last]
   alter vcode dc = carries[k] + 1
   let tnow = tnow + slot
-  stop when time = $&tnow
+  delete all
+  stop when time gt $&tnow
   resume
   let last = length(time) - 1
   let at_next = v(oa)[last] - v(ob)[last]
   let lower[k] = guess - at_code/gain
   let upper[k] = guess - at_next/gain
   let steps[k] = (at_next - at_code)/gain
+  if k = 0
+    if cstar gt 8
+      let per_code = (lower[0] - rest)/cstar
+    end
+  end
   let k = k + 1
 end
 
 * figures, referred to out_p - out_n
-let carry_steps = steps[0,10]
+let carry_steps = steps[0,16]
 let step_max_mv = vecmax(carry_steps)*1e3
 let step_min_mv = vecmin(carry_steps)*1e3
-let step_middle_mv = steps[5]*1e3
-let span_mv = (lower[0] - upper[10])*1e3
-let offset_mv = residual_mv + (lower[12] - lower[11])*1e3
+let step_middle_mv = steps[8]*1e3
+let span_mv = (lower[0] - upper[16])*1e3
+let offset_mv = residual_mv + (lower[18] - lower[17])*1e3
 let offset_per_range = offset_mv/span_mv
 print cstar residual_mv offset_mv span_mv offset_per_range step_max_mv step_min_mv step_middle_mv
 .endc

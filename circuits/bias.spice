@@ -32,10 +32,14 @@ XM10C idac nc n10 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 * pmos output
 XM11 ipre pg vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 5x xm4, 0.5 ua
 
-* vcp replica stack, 1 na
-XM12 vcp ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 na from the 25 na line
-XM13 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the copier diode
-XM14 vcp vcp pc pc sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the copier cascode
+* vcp replica, 23 na
+* the four hvt units in series act as one strongly inverted diode of l = 60. vcp then leaves the
+* copier's mirrors about 4 ut + 130 mv at 100 na, and the same device type tracks its cascodes over corners
+XM12 vcp ng vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=4 nf=1 ad=2.146 as=2.146 pd=15.38 ps=15.38 $ 23 na from xm6, centres vcp in its window at ss_cold
+XM13 pc vcp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit of the long diode, l = 15 stays inside the models at ss
+XM14 pc2 vcp pc vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XM23 pc3 vcp pc2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+XM24 vcp vcp pc3 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 
 * picoampere outputs
 XM19 n19 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 na, apart from the stack that starves at 1.62 v
@@ -55,7 +59,9 @@ C2 vr vss 3f
 C3 pg vss 10f
 C4 ng vss 10f
 C5 nc vss 10f
-C6 pc vss 3f
+C6 pc vss 1f
+C10 pc2 vss 1f
+C11 pc3 vss 1f
 C7 pq vss 3f
 C8 nq vss 3f
 C9 vcp vss 5f

@@ -1,8 +1,8 @@
 .subckt integrator vdd vss vmod vbl tail mp mpb mn mnb gp gpb rs rsb out_p out_n
 
 * correlation pair
-XMa da vmod tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to m_log
-XMb db vbl tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to m_bl
+XMa da vmod tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to m_log
+XMb db vbl tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to m_bl
 
 * steering, mpy+ and mpy-
 * every switch is a pmos on the complement phase, so mp, mn, gp and rs stay unconnected

@@ -16,14 +16,21 @@ XM9 xa ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=
 XM10 xb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only resets nodes
 
 * set-reset hold
-* both strongarm outputs drive equal gates, since a gate of the hold latch loads its input
-* differently in each latched state and gave the latch a memory. the gates are closed by ckb
-* because precharging xa and xb pulls the high output down by charge sharing, and that dip
-* must not reach the hold latch.
-Xba outa ckb vss vss vdd vdd seta sky130_fd_sc_hd__nor2_1
-Xbb outb ckb vss vss vdd vdd setb sky130_fd_sc_hd__nor2_1
-Xn1 setb hitb vss vss vdd vdd hit sky130_fd_sc_hd__nor2_1
-Xn2 seta hit vss vss vdd vdd hitb sky130_fd_sc_hd__nor2_1
+* both strongarm outputs drive the same pin of equal gates, since a gate of the hold latch loads
+* its input differently in each latched state and gave the latch a memory
+Xba outa ckb shut vss vss vdd vdd seta sky130_fd_sc_hd__nor3_1 $ open while ck is high and shut is low
+Xbb outb ckb shut vss vss vdd vdd setb sky130_fd_sc_hd__nor3_1 $ open while ck is high and shut is low
+Xn1 setb hitb vss vss vdd vdd hit sky130_fd_sc_hd__nor2_1 $ holds hit until the next strobe
+Xn2 seta hit vss vss vdd vdd hitb sky130_fd_sc_hd__nor2_1 $ holds hit until the next strobe
+
+* hold window
+* shut rises 30 to 47 ns after ck and closes the hold gates long before ck falls, so neither the
+* precharge nor the integrator reset at the strobe's fall can reach hit. the strongarm resolves
+* within 3 ns of the rise.
+XRd ck ckr vss sky130_fd_pr__res_high_po w=0.35 l=375 $ about 350 kohm, 50 ns with xcd
+XCd ckr vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF
+Xs1 ckr vss vss vdd vdd shutb sky130_fd_sc_hd__inv_1 $ light load on the rc node
+Xs2 shutb vss vss vdd vdd shut sky130_fd_sc_hd__inv_1 $ drives both hold gates
 
 * wire loads
 Cwouta outa vss 2f
@@ -31,4 +38,6 @@ Cwoutb outb vss 2f
 Cwxa xa vss 1f
 Cwxb xb vss 1f
 Cwhit hit vss 2f
+Cwckr ckr vss 2f
+Cwshut shut vss 2f
 .ends latch

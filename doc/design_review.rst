@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
+The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9 (T6 and T7 concern the real-number model, which is not built yet, and are entered with it). Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -58,10 +58,10 @@ The architecture was reviewed against the specification by reading and hand calc
      - Bias outputs must move less than about 5 percent per volt of supply.
      - ``bias_start`` bench at ramp = 1 ms, row ``bias_startup``.
    * - R10
-     - A 2x background step after calibration gives about 9 mV of apparent signal in the next frame.
-     - minor
-     - None needed, it stays inside the 20 mV threshold.
-     - Background-step case of the ``channel`` bench, printed and not gated.
+     - A 2x background step after calibration was estimated at about 9 mV of apparent signal in the next frame. The landed channel gives -28.9 mV in the frame of a doubling at 10 nA, so only its sign keeps it from tripping (see T3).
+     - minor, raised to serious by T3
+     - None in this revision. The step lies outside the specification's rows and is listed as open.
+     - Cases ``case_step`` (doubling, 10 nA) and ``case_halving`` (1 nA and 100 nA) of the ``channel`` bench, printed and not gated.
    * - S1
      - The detect row is held on the extracted core, but the only configuration is of kind models, so no run checks DRC, LVS or the extracted core. A 60 fF routing load on ``sub`` adds about 10 us to its time constant at 1 nA and would go unseen, as would a wrong connection.
      - serious
@@ -77,3 +77,38 @@ The architecture was reviewed against the specification by reading and hand calc
      - serious
      - The controller holds ``laser_sync`` low until cal_done and starts it at the next frame boundary. The channel bench drives its laser from ``laser_sync``.
      - ``controller`` bench (``laser_before_cal``), ``channel`` bench. The self-checking logic bench is not built yet and is listed in ``signoff/pending``.
+   * - T1
+     - The comparator changed its decision as the strobe fell. In trim sample 18 at tt the strobe of code 96 left ``outb`` at 1.12 V and ``outa`` at 0.70 V with ``hit`` set, and the search ended 9 codes off, 4.16 mV after trim. The review traced it to the small precharge devices of the inner nodes. The waveforms show ``ck`` still high at that step: a time step across the strobe's fall was rejected at the frames' reltol of 1e-3 and the retry restarted the StrongARM in its other state while the hold gates were open. Trapezoidal steps also rang on the strobe and let numerical kickback decide strobes near balance (tt samples 2 and 9, up to 1.6 mV after trim).
+     - serious
+     - The hold gates are open only from the rise of ``ck`` until ``shut``, ``ck`` delayed 30 to 47 ns, so nothing at the strobe's fall reaches ``hit``. The channel and trim benches integrate with Gear.
+     - ``strobe`` bench, rows ``latch_flips`` and ``latch_decisions`` (max 0) at every corner; the trim rows on 60 complete samples; the planted fault ``latch_window``.
+   * - T2
+     - A dark pixel inverts. With no background and a return of 0.16 nA the frame-end difference is negative (-46.8 mV at tt), because the copier's diode and ``sub`` on their picoampere floor lag the modulation by more than 90 degrees.
+     - serious, outside the specification's rows
+     - None in this revision; a pedestal current at the copier's input that the filter removes like background is the candidate. Listed as open with its figures.
+     - Case ``case_dark`` of the ``channel`` bench at returns of 0.16 nA and 16 nA, printed and not gated.
+   * - T3
+     - A background step of either sign reads as a laser or as its absence. A halving after calibration gives a positive frame-end difference and a false frame.
+     - serious, outside the specification's rows
+     - None in this revision. Listed as open with its figures.
+     - Cases ``case_halving`` at 1 nA and 100 nA and ``case_step`` at 10 nA of the ``channel`` bench, printed and not gated.
+   * - T4
+     - Four drawn leaves under a schematic ``core`` would leave the wiring of ``sub``, ``vbl`` and ``f2`` out of every netlist, and a crossed ``sub`` and ``vbl`` at the integrator would pass DRC, LVS and every row.
+     - serious
+     - The core is drawn and listed as one cell.
+     - ``signoff/core.toml`` (drc, lvs, pex and one row on the core), the ``channel`` rows on the extracted core.
+   * - T5
+     - The controller's timing was hard-wired into the channel bench. With frames 1 us off the bench's origin four strobes in a row and the first MPY- edge of each frame were lost while every reset came through.
+     - serious
+     - ``make`` reads the frame timing off the RTL into ``build/ctrl_timing.inc``, from which the channel bench, the bench-driven frame controls and the breakpoints take their times. The bench counts every strobe, reset and steering edge at the switch drivers.
+     - Rows ``frame_resets`` and ``frame_edges`` (max 0) of the ``channel`` bench; tests of ``benches/edges.py``.
+   * - T8
+     - CI had about 10% of headroom before the extracted core, with a trim sample near 3 CPU-minutes and a channel run near 5.
+     - serious for CI
+     - KLU in the channel and trim benches, a 10 us step limit in the trim frames, steering and strobe switched off during the trim readout and the preset frames, three laser trials instead of four, shorter case runs. The extracted channel run is timed before the targets are fixed.
+     - The CI time and processor time in the README.
+   * - T9
+     - The crossings of the ranges were misnamed, and fast and hot at low supply had no run.
+     - minor
+     - The crossings are slow and cold at high supply, fast and hot at low supply, and passives against transistors both ways.
+     - ``make crossings``, results in the datasheet.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix. Its figures come from the benches in `benches/` or from scratch decks of the same blocks, which are not kept, at the corner given.
+Each failure met while the channel was built, with its cause and its fix. Its figures come from the benches in `benches/` or from scratch decks of the same blocks, which are not kept, at the corner given.
 
 Front end
 ---------
@@ -22,7 +22,13 @@ Average sinks drawing 6 to 9% too much
    The sinks' drains sit at ``sub`` and the baseline mirror (0.7 V to 1.2 V) against the signal diode's 0.3 V to 0.5 V, and their output conductance made them draw more than M_nd even at L = 8. Fixed by cascoding the sinks from a diode stacked on M_nd, so their drains sit near M_nd's voltage. The remaining error is 1.4% at tt and 3.4% at ff_hot, in the safe direction.
 
 Copier mirror too slow at 1 nA
-   Mirror devices of W = 2, L = 8 put about 160 fF of gate on ``pd`` and gave a 7.6 us time constant. Changed to W = 1, L = 8. The settling loss at 1 nA is still 25 to 28% against the 15% of the budget, which is a trade against the matching of the two copies (a sigma of 3.5% of the copy pair at L = 8).
+   Mirror devices of W = 2, L = 8 put about 160 fF of gate on ``pd`` and gave a 7.6 us time constant, and W = 1, L = 8 still lost 25 to 28% of the signal to settling at 1 nA against the 15% of the budget. Three attempts followed. An 80 fF capacitor on ``vbl`` alone gave 15.4 to 17.0%. Mirrors of W = 2, L = 3.9 with it gave 9.9 to 11.0%, but the copy mismatch rose to a sigma of 6.6%. Mirrors of W = 1.5, L = 5.3 (the same 8 um2) with the 80 fF give 13.0 to 13.4% at every corner with the copy sigma unchanged at 5.65%, and were kept. The capacitor makes ``vbl`` lag the lift node on purpose, so the step of the lift node acts as a lead that cancels most of the lag of ``pd`` and ``sub``. The lead depends on the balance of the log and baseline currents, so under mismatch the loss spreads (mean 13.6%, worst 24% in 20 seeds at tt).
+
+Copier cascodes without headroom at ss_cold and 100 nA
+   The vcp replica of two regular PMOS diodes at 1 nA needed about 1.6 V at ss_cold, so ``vcp`` fell to 28 mV and the copier's cascodes kept 0.06 to 0.11 V. A new replica alone could not mend it, because ``sub`` sat at 1.25 V with the laser on, 0.34 V below the supply, where two saturated devices need 0.39 V. M_log, M_bl and the pair are now lvt devices, which lowers ``sub`` by 118 mV, the filter's sink cascodes are lvt, which lowers ``vn`` by 128 mV, and ``vcp`` comes from four hvt units in series at 23 nA, of the cascodes' own type. The smallest margin over 4 UT is now 131 mV. A wider lift diode gained only 49 mV and cost 33 mV of the pair's tail headroom at ff_hot.
+
+Front-end bench stalling on the supply ramp
+   With some mirror sizes the front-end bench stalled at ss_cold and ff_hot during the supply ramp, because a full photocurrent at zero supply forward-biases the kit diode. The background now rises with the supply in that bench.
 
 Lift diode too tall for the copier
    A lift diode of W = 1, L = 20 raised ``sub`` so far that the copier's cascodes lost their headroom at ss_cold. Changed to W = 1, L = 8, which still holds the pair's tail at 0.275 V at ff_hot and 1 nA.
@@ -37,7 +43,7 @@ Mirror ratios across model bins
    A W = 4 copy of a W = 16 diode was 37% off, and W = 1, L = 20 pA copies were about 5 times too strong, because the devices fell into different size bins. Matched devices now share a bin, and the pA ratios were set by simulation.
 
 vcp replica starving at ss_cold
-   Two stacked diodes at 1 nA need 1.49 V at tt, so at 1.62 V and ss the replica's sink went into triode and cut Iq and Imin in half. The pA chain now runs from its own 1 nA diode. vcp itself still falls to a few tens of millivolts at ss_cold, which costs the copier's cascodes their headroom at 100 nA (listed as open).
+   Two stacked diodes at 1 nA need 1.49 V at tt, so at 1.62 V and ss the replica's sink went into triode and cut Iq and Imin in half. The pA chain now runs from its own 1 nA diode. The replica itself was replaced later (see the copier's cascodes).
 
 Start-up
    A two-diode start-up took about 300 us, a strong switched one left a false operating point at vr = 0.21 V at ss_cold, a vr-gated shutdown leaked at 70 C and failed the 1 ms ramp at ff, and a vx-gated one stayed at zero on slow ramps. A single lvt diode from ``pg`` to ``vx`` starts every corner and ramp, at the cost of a little leakage at ff_hot (loop gain 37.6 dB there).
@@ -72,8 +78,20 @@ Controller edges lost in co-simulation
 Comparisons in ngspice control scripts
    ``let x = a > b`` redirects the output of ``let`` to a file named ``b``, so every decision read as 0. The scripts use ``gt`` and ``lt``.
 
-Search stop passed over (open)
-   In three of 60 trim samples (tt seed 14, ss_cold seed 20, ff_hot seed 13) one of the stop conditions that the search sets up front never fired, so the loop's resumes fell one frame behind, the last one ran the transient to its end, and what followed met ngspice errors, which void the run. Setting each stop just before its resume, with a time that is passed rather than met, is the intended fix and has not been run yet.
+Search stop passed over
+   In three of 60 trim samples (tt seed 14, ss_cold seed 20, ff_hot seed 13) one of the stop conditions that the search sets up front never fired, so the loop's resumes fell one frame behind, the last one ran the transient to its end, and what followed met ngspice errors, which void the run. Each stop is now set just before the resume that needs it, as ``stop when time gt``, which fires at the first step past its time, and the stops before are deleted.
+
+Co-simulation steps of 4 us
+   With the channel bench's step limit raised from 2 us to 4 us, to save time, 4 of 5 frames at -16 dB were missed at tt and 1 nA and the frame signal read near zero, because decisions and phases of the controller were lost between steps. The limit stays at 2 us, and the bench now counts every edge of the strobe, the reset and the steering phases (row ``frame_edges``).
+
+Device bypass
+   ``.option bypass=1`` cut the channel bench's processor time by 40%, but it moved the -16 dB frame signal by 3% and the background difference by 1 mV against a run at reltol 1e-4, so it is not used. KLU alone agrees with the reference within 0.1% and is used.
+
+Trim frames from the operating point
+   Starting the trim search from the operating point, with the preset released at once, would have saved three frames. The operating point does not converge (gmin and source stepping fail, and ngspice falls back to a transient start), so slow nodes start wrong and the frame-end difference drifted by 9 mV over the search. The trim bench keeps the three preset frames, with the steering switched off in them.
+
+Trapezoidal ringing at the strobe
+   At reltol 1e-3 with trapezoidal integration the latch's clock rang between 1.65 V and 1.89 V on the strobe, the preamplifier's outputs moved by up to 17 mV with it, and the StrongARM decided against an input of 3.6 mV at its inputs. Two of 20 trim samples at tt ended 1.58 and 1.60 mV after trim. With Gear integration both end below 0.1 mV at the same processor time, and the channel's frame signal agrees with the trapezoidal reference at 1e-4 within 0.01%.
 
 Inner node names
    A subcircuit's port takes the name of the net above it, so ``xdut.xcore.xlpf.f2`` does not exist and ``xdut.xcore.f2`` does.
@@ -84,7 +102,9 @@ Trim readout in dc
 Preamplifier settling in the readout
    Readings taken 4 us after a change of the input or the code still showed the previous value, because the preamplifier's outputs carry the DAC's switch capacitance and settle in about 8 us. Newton steps then diverged. Each reading now waits 20 us.
 
-Latch reset by its own precharge (open)
-   In 4 of the first 60 trim samples the residual after trim was 1.2 to 3.9 mV, above one step. The readout showed ``hit`` set while the strobe was high and changed half a microsecond after it fell, even where the preamplifier's output was 35 mV or more from balance. Precharging the StrongARM's inner nodes xa and xb pulls the output that stayed high down by charge sharing, through the device whose gate is the rising other output, and that dip reached the gate that sets or resets the hold latch. The search then read false decisions and ended a few codes off.
+False hit as the strobe falls
+   In 4 of the first 60 trim samples the residual after trim was 1.2 to 4.2 mV, above one step. In tt sample 18 the strobe of code 96 resolved correctly, then ``outb`` stood at 1.12 V and ``outa`` at 0.70 V while ``hit`` was set, and the search ended 9 codes off. The first explanation was charge sharing through the small precharge devices of the inner nodes, and two mends followed from it: NOR hold gates closed by ``ckb``, which cured some samples, and a precharge delayed by about 4 ns, which cured two samples but made the channel report hits in 7 to 10 of 10 background frames and was taken back.
 
-   The gates into the hold latch are now NOR gates closed by ``ckb``. That cured some samples but not all (tt sample 1 still gave 1.74 mV), because the strobe's falling edge, ``ckb`` and the precharge fall within one simulator step of about 0.6 ns and their order is lost. A precharge delayed by about 4 ns (100 kohm and 50 fF, then two inverters) gave two clean trim samples, but the channel bench then reported hits in 7 to 10 of 10 background frames at 10 nA and 100 nA with the preamplifier's output 97 mV from balance, so the StrongARM's own decision went wrong in that version. Its cause was not found, and the delayed precharge was taken back. The residual stays an open item.
+   The waveforms do not fit that explanation. At the step that shows ``outb`` at 1.12 V, ``ck`` is still at 1.80 V and no precharge device is on. A time step across the strobe's fall was rejected, and at the frames' tolerance (reltol 1e-3) the retry restarted the StrongARM in its other stable state while the hold gates were open. The same sample at 1e-4 ends 0.09 mV after trim, at 2.6 times the processor time. A StrongARM clock that falls 7 to 14 ns after ``ck`` also cured sample 18, but at 1e-3 it left the StrongARM metastable through whole strobes in some samples.
+
+   The hold gates are now open only in a window that starts with the rising ``ck`` and ends when ``shut``, ``ck`` delayed through 350 kohm, 150 fF and two inverters, rises 30 to 47 ns later. The StrongARM resolves within 3 ns, and the gates close about 950 ns before the strobe falls, so neither the precharge, the integrator reset nor a numerical flip at the fall can reach ``hit``. Sample 18 then ends 0.13 mV after trim, and the ``strobe`` bench counts no change of ``hit`` after a strobe at any corner.
