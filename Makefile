@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel crossings test clean
+.PHONY: all rtl layout check channel cases crossings test clean
 
 all: rtl
 
@@ -31,9 +31,16 @@ channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=0 --out build/channel
 	$(PYTHON) doc/plot_channel.py build/channel doc/channel_frame.png
 
+# cases outside the specification's rows, at typical (not in CI): dark pixel (mode 1, returns of
+# 0.16 nA and 16 nA), background halving (mode 4), a laser of ten times the background (mode 2)
+# and a background doubling (mode 3)
+cases: rtl layout
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=1n,100n --at mode=1,4 --out build/cases/low_high
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=2,3 --out build/cases/middle
+
 # the block benches at the crossings of the ranges, and the channel at the first two (not in CI)
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc
-crossings: rtl
+crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml bias_start bias_loop lpf frontend strobe --corner $(CROSSINGS) --out build/crossings/blocks
 	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel
 
@@ -41,9 +48,14 @@ crossings: rtl
 check:
 	$(PYTHON) -m unittest discover -s tests
 
-# the whole sign-off, then the list of open items
-test: rtl check
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# the whole sign-off of the drawn core and of the channel, then the list of open items
+test: rtl layout check
+	@status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=$$?; \
+	$(SIGNOFF) extract signoff/core.toml core --to build/layout/extracted >/dev/null && \
+	$(PYTHON) layout/netcap.py build/layout/extracted/core.spice build/signoff/core/report.json core sub vbl f2 pd \
+	|| status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

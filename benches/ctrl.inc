@@ -9,7 +9,7 @@
 * edges that move the same output, only the last value comes out, so analog steps stay at
 * ctrl_step or less, and the breakpoints of vsplit and vsplit2 fall half a cycle between the
 * edges of the strobe and the reset pulses, in Icarus time.
-.param ctrl_delay = 5u ctrl_step = 2u
+.param ctrl_delay = 5u ctrl_step = 2u ctrl_edge = 5n
 .param tcycle = 1u
 .param framelen = {ctrl_frame*tcycle}
 .param tclock0 = {(floor(t_rst/tcycle) + 1)*tcycle}
@@ -19,6 +19,12 @@ vsplit split 0 pulse(0 1 {tsplit} 1n 1n {ctrl_strobe_end*tcycle - 2n} {framelen}
 rsplit split 0 1meg
 vsplit2 split2 0 pulse(0 1 {tsplit + (ctrl_reset - 1)*tcycle} 1n 1n {(ctrl_reset_end - ctrl_reset)*tcycle - 2n} {framelen})
 rsplit2 split2 0 1meg
+
+* The bridges set no breakpoint at their edges, so one step could carry the strobe's rise and the
+* latch's first nanoseconds together, and the latch then decided against inputs of several mV.
+* vstrobe has the corners of the strobe's bridge ramp, which starts with the clock's 1 ns delay.
+vstrobe strobe_points 0 pulse(0 1 {tframe0 + 1n} {ctrl_edge} {ctrl_edge} {ctrl_strobe_end*tcycle - ctrl_edge} {framelen})
+rstrobe strobe_points 0 1meg
 
 * clock and reset
 vclock clock_control 0 dc 1
@@ -48,4 +54,4 @@ aout [mpy_p_d mpy_n_d int_rst_d preset_d cmp_clk_d trim7_d trim6_d trim5_d trim4
 +  trim3_d trim2_d trim1_d trim0_d detect_d frame_d cal_done_d cal_fail_d laser_sync_d]
 + [mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 +  detect frame cal_done cal_fail laser_sync] ctrl_out
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise={ctrl_edge} t_fall={ctrl_edge}

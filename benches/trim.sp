@@ -42,9 +42,9 @@ bhn hn 0 v = v(vcm) - 0.5*(v(vbase) + v(vslope)*v(vcode) + v(voff))
 shp hp out_p fix 0 fixture
 shn hn out_n fix 0 fixture
 .model fixture sw vt={vdd/2} vh=0 ron=10 roff=1e16
-* bench plan: frames 0 to 2 preset, 3 settling, 4 to 11 search bits 7 to 0, 12 to 14 laser
-* trials at c*
-.param nframes = 15
+* bench plan: frames 0 to 2 preset, 3 to 10 search bits 7 to 0, 11 to 13 laser trials at c*.
+* The first search frame follows the preset at once, because bit 7 has tens of millivolts of margin.
+.param nframes = 14
 .param amax = {0.0022*ibg}
 .param slot = 20u
 .csparam slot = {slot}
@@ -69,7 +69,7 @@ shn hn out_n fix 0 fixture
 .control
 set noaskquit
 
-* the preset frames integrate nothing, so the steering starts with the settling frame, which
+* the preset frames integrate nothing, so the steering starts with the first search frame, which
 * saves their switching edges
 let start = tframe + 3*framelen + mpy_p_at
 alter @vmpyp[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_p_width $&period ]
@@ -78,7 +78,7 @@ alter @vmpyn[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_n_width $&peri
 
 * successive approximation, one frame a bit, then the laser trials. Each stop is set just before
 * the resume that needs it, and stops at the first step past its time, so none can be passed over.
-let first = 4
+let first = 3
 let lastbit = first + 7
 let lasttrial = nframes - 1
 let hits = vector(nframes)*0
@@ -159,10 +159,11 @@ while frame <= lasttrial
 end
 if above = 1
   echo "no trip at the largest laser trial; the residual is at least the figure printed"
-  let residual_mv = (below - rest)*1e3
+  let residual_signed_mv = (below - rest)*1e3
 else
-  let residual_mv = ((below + above)/2 - rest)*1e3
+  let residual_signed_mv = ((below + above)/2 - rest)*1e3
 end
+let residual_mv = abs(residual_signed_mv)
 
 * readout: strobe, reset, steering and laser off, and the fixture holds out_p and out_n at their
 * common mode and sets their difference. At each carry below the difference is brought to the
@@ -260,8 +261,8 @@ let step_max_mv = vecmax(carry_steps)*1e3
 let step_min_mv = vecmin(carry_steps)*1e3
 let step_middle_mv = steps[8]*1e3
 let span_mv = (lower[0] - upper[16])*1e3
-let offset_mv = residual_mv + (lower[18] - lower[17])*1e3
+let offset_mv = residual_signed_mv + (lower[18] - lower[17])*1e3
 let offset_per_range = offset_mv/span_mv
-print cstar residual_mv offset_mv span_mv offset_per_range step_max_mv step_min_mv step_middle_mv
+print cstar residual_mv residual_signed_mv offset_mv span_mv offset_per_range step_max_mv step_min_mv step_middle_mv
 .endc
 .end

@@ -11,9 +11,4 @@ XMcas1 out1 vcp b1 vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=1 nf=1 ad=0.58 as=0.58 
 * copy to subtraction node
 XMout2 b2 pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.5 l=5.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XMin
 XMcas2 out2 vcp b2 vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMcasin
-
-* wire loads
-Cw_a a vdd 1f
-Cw_b1 b1 vdd 1f
-Cw_b2 b2 vdd 1f
 .ends copier

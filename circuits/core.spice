@@ -9,13 +9,4 @@ xcop vdd pd vcp vn sub copier
 xlpf vdd vss vn iq f2 sub blsink pr prb lpf
 xlog vdd vss sub blsink imin vbl vls logstage
 xint vdd vss sub vbl itail mp mpb mn mnb gp gpb rs rsb out_p out_n integrator
-
-* wire loads
-cw_pd pd vss 3f
-cw_vn vn vss 2f
-cw_sub sub vss 3f
-cw_vbl vbl vss 2f
-cw_blsink blsink vss 1f
-cw_outp out_p vss 4f
-cw_outn out_n vss 4f
 .ends core

@@ -21,14 +21,12 @@ XRp out_p rsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.1
 XRn out_n rsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt for low leakage, l=0.5 fails the ss model check
 
 * integrating capacitors
-XC3 out_p vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pf
-XC2 out_n vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pf
-
-* wire loads
-Cwda da vss 2f
-Cwdb db vss 2f
-Cwtail tail vss 2f
-Cwdump dump vss 3f
-Cwop out_p vss 5f
-Cwon out_n vss 5f
+XC3a out_p vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc2
+XC3b out_p vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc2
+XC3c out_p vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc2
+XC3d out_p vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc2
+XC2a out_n vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc3
+XC2b out_n vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc3
+XC2c out_n vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc3
+XC2d out_n vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ quarter of 1 pf, interleaved with xc3
 .ends integrator

@@ -13,17 +13,11 @@ XMmin imin imin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 XMmsub sub imin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
 XMmbl vbl imin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
 
-* baseline lead
+* baseline phase advance
 * vbl lags the lift node on purpose. when the laser steps the current in the lift diode, vmod - vbl
 * first takes the lift step, which cancels most of the lag of pd and sub at 1 na
 XCbl vbl vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 80 ff, about five times the load on sub
 
 * lift diode
 XMlift vls vls vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low density keeps the tail above 0.24 V at ff_hot
-
-* wire loads
-Cw_sub sub vss 2f
-Cw_vbl vbl vss 2f
-Cw_vls vls vss 2f
-Cw_blsink blsink vss 1f
 .ends logstage

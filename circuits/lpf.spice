@@ -36,13 +36,4 @@ XC1 f2 vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 * raised it by about 1 mV, which the sinks turn into 3% of error.
 XMs1 vnd pr f1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, little injection
 XMs2 f1 pr f2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, little injection
-
-* wire loads
-Cw_vn vn vss 2f
-Cw_vnd vnd vss 2f
-Cw_vq vq vss 1f
-Cw_f1 f1 vss 2f
-Cw_f2 f2 vss 3f
-Cw_xs xs vss 1f
-Cw_xb xb vss 1f
 .ends lpf

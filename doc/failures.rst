@@ -22,7 +22,7 @@ Average sinks drawing 6 to 9% too much
    The sinks' drains sit at ``sub`` and the baseline mirror (0.7 V to 1.2 V) against the signal diode's 0.3 V to 0.5 V, and their output conductance made them draw more than M_nd even at L = 8. Fixed by cascoding the sinks from a diode stacked on M_nd, so their drains sit near M_nd's voltage. The remaining error is 1.4% at tt and 3.4% at ff_hot, in the safe direction.
 
 Copier mirror too slow at 1 nA
-   Mirror devices of W = 2, L = 8 put about 160 fF of gate on ``pd`` and gave a 7.6 us time constant, and W = 1, L = 8 still lost 25 to 28% of the signal to settling at 1 nA against the 15% of the budget. Three attempts followed. An 80 fF capacitor on ``vbl`` alone gave 15.4 to 17.0%. Mirrors of W = 2, L = 3.9 with it gave 9.9 to 11.0%, but the copy mismatch rose to a sigma of 6.6%. Mirrors of W = 1.5, L = 5.3 (the same 8 um2) with the 80 fF give 13.0 to 13.4% at every corner with the copy sigma unchanged at 5.65%, and were kept. The capacitor makes ``vbl`` lag the lift node on purpose, so the step of the lift node acts as a lead that cancels most of the lag of ``pd`` and ``sub``. The lead depends on the balance of the log and baseline currents, so under mismatch the loss spreads (mean 13.6%, worst 24% in 20 seeds at tt).
+   Mirror devices of W = 2, L = 8 put about 160 fF of gate on ``pd`` and gave a 7.6 us time constant, and W = 1, L = 8 still lost 25 to 28% of the signal to settling at 1 nA against the 15% of the budget. Three attempts followed. An 80 fF capacitor on ``vbl`` alone gave 15.4 to 17.0%. Mirrors of W = 2, L = 3.9 with it gave 9.9 to 11.0%, but the copy mismatch rose to a sigma of 6.6%. Mirrors of W = 1.5, L = 5.3 (the same 8 um2) with the 80 fF give 13.0 to 13.4% at every corner with the copy sigma unchanged at 5.65%, and were kept. The capacitor makes ``vbl`` lag the lift node on purpose, so the step of the lift node acts as a phase advance that cancels most of the lag of ``pd`` and ``sub``. The advance depends on the balance of the log and baseline currents, so under mismatch the loss spreads (mean 13.6%, worst 24% in 20 seeds at tt).
 
 Copier cascodes without headroom at ss_cold and 100 nA
    The vcp replica of two regular PMOS diodes at 1 nA needed about 1.6 V at ss_cold, so ``vcp`` fell to 28 mV and the copier's cascodes kept 0.06 to 0.11 V. A new replica alone could not mend it, because ``sub`` sat at 1.25 V with the laser on, 0.34 V below the supply, where two saturated devices need 0.39 V. M_log, M_bl and the pair are now lvt devices, which lowers ``sub`` by 118 mV, the filter's sink cascodes are lvt, which lowers ``vn`` by 128 mV, and ``vcp`` comes from four hvt units in series at 23 nA, of the cascodes' own type. The smallest margin over 4 UT is now 131 mV. A wider lift diode gained only 49 mV and cost 33 mV of the pair's tail headroom at ff_hot.
@@ -93,6 +93,9 @@ Trim frames from the operating point
 Trapezoidal ringing at the strobe
    At reltol 1e-3 with trapezoidal integration the latch's clock rang between 1.65 V and 1.89 V on the strobe, the preamplifier's outputs moved by up to 17 mV with it, and the StrongARM decided against an input of 3.6 mV at its inputs. Two of 20 trim samples at tt ended 1.58 and 1.60 mV after trim. With Gear integration both end below 0.1 mV at the same processor time, and the channel's frame signal agrees with the trapezoidal reference at 1e-4 within 0.01%.
 
+Strobe stepped over in the channel bench
+   In the channel bench at tt and 1 nA the search ended 17 codes low in one run and 5 codes high in another run of the same deck with other saved nodes, and the latch decided against inputs of 6.5 mV and 10.6 mV at its own inputs. The bridges from the controller set no breakpoint at their edges, so one 4.3 ns step carried the strobe's rise and the StrongARM's first nanoseconds together, and the solver chose the side that fell. A pulse source in the controller include now has its corners where the strobe's bridge ramp starts and ends, which forces sub-nanosecond steps through the strobe's rise, and the search ends at 128 with every decision on the side of its input. A breakpoint every nanosecond over 11 ns did the same but cost 13% more processor time. The trim bench's own pulse sources already set breakpoints at their edges.
+
 Inner node names
    A subcircuit's port takes the name of the net above it, so ``xdut.xcore.xlpf.f2`` does not exist and ``xdut.xcore.f2`` does.
 
@@ -108,3 +111,24 @@ False hit as the strobe falls
    The waveforms do not fit that explanation. At the step that shows ``outb`` at 1.12 V, ``ck`` is still at 1.80 V and no precharge device is on. A time step across the strobe's fall was rejected, and at the frames' tolerance (reltol 1e-3) the retry restarted the StrongARM in its other stable state while the hold gates were open. The same sample at 1e-4 ends 0.09 mV after trim, at 2.6 times the processor time. A StrongARM clock that falls 7 to 14 ns after ``ck`` also cured sample 18, but at 1e-3 it left the StrongARM metastable through whole strobes in some samples.
 
    The hold gates are now open only in a window that starts with the rising ``ck`` and ends when ``shut``, ``ck`` delayed through 350 kohm, 150 fF and two inverters, rises 30 to 47 ns later. The StrongARM resolves within 3 ns, and the gates close about 950 ns before the strobe falls, so neither the precharge, the integrator reset nor a numerical flip at the fall can reach ``hit``. Sample 18 then ends 0.13 mV after trim, and the ``strobe`` bench counts no change of ``hit`` after a strobe at any corner.
+
+Drawn core
+----------
+
+Instances redrawn by the generator
+   Giving ``magic::gencell`` a name that is already in the cell redraws that instance as the new device. Naming the capacitor dummies like the copier's dummies turned those into capacitors. Every instance name in the script is unique.
+
+Guard ring without sides
+   A ring whose box was given from its top-left corner came out with no sides and one contact on each. The box must start at the lower left.
+
+Filter units too far from a tap
+   The middle units of the filter array were more than 15 um from a substrate tap (LU.2). The vss rails between the rows are tapped.
+
+Wide metal and the capacitors
+   Dummy plates of metal 1 wider than 3 um need 0.28 um to other metal 1, so the row pitch went to 4.6 um. Signals land on metal 4 at least 1.5 um from any MIM plate (capm.11), and every capacitor shares one metal 3 bottom plate.
+
+Unequal integrating capacitors
+   The first routing ran out_p along the dummy units and out_n between the active ones, which gave 82.0 fF and 67.7 fF to ground, a 1.4% mismatch of the 1 pF capacitors. Two metal 4 tracks in every gap between columns, one short and one long for each output, balance them (77.2 fF and 77.6 fF).
+
+Settling loss on the drawn core
+   The first floorplan put 11.9 fF on ``sub`` and 20.7 fF on the source of the sub sinks' cascode, and the front end lost 21% of the signal to settling at 1 nA. The log pair now sits under the copier's ``sub`` output, the floor mirror beside the copier and the filter's cascodes under it, which brought ``sub`` to 6.3 fF and the loss to 16.3 to 16.6%, still above the 15% of the budget. Each femtofarad on ``sub`` costs about 0.8%, on the cascode's source 0.25% and on ``pd`` 0.2%. A larger or smaller baseline capacitor makes it worse (17.4% at 5.5 um, 18.2% at 7.0 um). The row stays open after these attempts.
