@@ -35,14 +35,18 @@ channel: rtl
 # 0.16 nA and 16 nA), background halving (mode 4), a laser of ten times the background (mode 2)
 # and a background doubling (mode 3)
 cases: rtl layout
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=1n,100n --at mode=1,4 --out build/cases/low_high
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=2,3 --out build/cases/middle
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=1n,100n --at mode=1,4 --out build/cases/low_high || status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=2,3 --out build/cases/middle || status=$$?; \
+	exit $$status
 
 # the block benches at the crossings of the ranges, and the channel at the first two (not in CI)
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc
 crossings: rtl layout
-	$(SIGNOFF) sim benches/crossings.toml bias_start bias_loop lpf frontend strobe --corner $(CROSSINGS) --out build/crossings/blocks
-	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml bias_start bias_loop lpf frontend strobe --corner $(CROSSINGS) --out build/crossings/blocks || status=$$?; \
+	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel || status=$$?; \
+	exit $$status
 
 # tests of the benches' own measurement scripts
 check:

@@ -6,12 +6,13 @@ jestra channel: start-up, calibration, background, -16 dB and -20 dB frames
 * mode 0 is the normal run: ten background frames after calibration, five at -16 dB, five at -20 dB.
 * The cases run seven frames after calibration. Mode 1 is a dark pixel (no background, a return of
 * 0.16 ibg from frame 14), 2 a laser of ten times the background from frame 14, 3 the background
-* doubling and 4 the background halving at the start of frame 14.
+* doubling and 4 the background halving 25 us before the end of frame 13, within its last MPY-
+* window, with all seven frames counted as background frames.
 .param ibg=10n mode=0 tramp=100u
 .param t162 = {tramp*1.62/vdd}
 .param t_rst = {t162 + 20u}
 .param ncal = {floor(ctrl_cal_done/ctrl_frame)}
-.param nbg = {mode == 0 ? 10 : 2}
+.param nbg = {mode == 0 ? 10 : (mode <= 2 ? 2 : 7)}
 .param n16 = {mode == 0 ? 5 : (mode <= 2 ? 5 : 0)}
 .param n20 = {mode == 0 ? 5 : 0}
 .param nafter = {mode == 0 ? 20 : 7}
