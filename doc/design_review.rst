@@ -61,7 +61,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - A 2x background step after calibration was estimated at about 9 mV of apparent signal in the next frame. The landed channel gives -28.9 mV in the frame of a doubling at 10 nA, so only its sign keeps it from tripping (see T3).
      - minor, raised to serious by T3
      - None in this revision. The step lies outside the specification's rows and is listed as open.
-     - Cases ``case_step`` (doubling, 10 nA) and ``case_halving`` (1 nA and 100 nA) of the ``channel`` bench, printed and not gated.
+     - Doubling (10 nA) and halving (1 nA and 100 nA) cases of the ``channel`` bench, ``make cases``.
    * - S1
      - The detect row is held on the extracted core, but the only configuration is of kind models, so no run checks DRC, LVS or the extracted core. A 60 fF routing load on ``sub`` adds about 10 us to its time constant at 1 nA and would go unseen, as would a wrong connection.
      - serious
@@ -86,12 +86,12 @@ The architecture was reviewed against the specification by reading and hand calc
      - A dark pixel inverts. With no background and a return of 0.16 nA the frame-end difference is negative (-46.8 mV at tt), because the copier's diode and ``sub`` on their picoampere floor lag the modulation by more than 90 degrees.
      - serious, outside the specification's rows
      - None in this revision; a pedestal current at the copier's input that the filter removes like background is the candidate. Listed as open with its figures.
-     - Case ``case_dark`` of the ``channel`` bench at returns of 0.16 nA and 16 nA, printed and not gated.
+     - Dark-pixel case (mode 1) of the ``channel`` bench at returns of 0.16 nA and 16 nA, run by ``make cases`` outside CI; listed in ``signoff/pending``.
    * - T3
      - A background step of either sign reads as a laser or as its absence. A halving after calibration gives a positive frame-end difference and a false frame.
      - serious, outside the specification's rows
      - None in this revision. Listed as open with its figures.
-     - Cases ``case_halving`` at 1 nA and 100 nA and ``case_step`` at 10 nA of the ``channel`` bench, printed and not gated.
+     - Halving (mode 4) at 1 nA and 100 nA and doubling (mode 3) at 10 nA of the ``channel`` bench, run by ``make cases`` outside CI; listed in ``signoff/pending``.
    * - T4
      - Four drawn leaves under a schematic ``core`` would leave the wiring of ``sub``, ``vbl`` and ``f2`` out of every netlist, and a crossed ``sub`` and ``vbl`` at the integrator would pass DRC, LVS and every row.
      - serious
@@ -105,10 +105,10 @@ The architecture was reviewed against the specification by reading and hand calc
    * - T8
      - CI had about 10% of headroom before the extracted core, with a trim sample near 3 CPU-minutes and a channel run near 5.
      - serious for CI
-     - KLU in the channel and trim benches, a 10 us step limit in the trim frames, steering and strobe switched off during the trim readout and the preset frames, three laser trials instead of four, shorter case runs. The extracted channel run is timed before the targets are fixed.
+     - KLU in the channel and trim benches, a 10 us step limit in the trim frames, steering off in the trim bench's preset frames and readout, no settling frame and three laser trials in the trim bench, and the cases outside the specification's rows moved to ``make cases``. One extracted channel run was timed at 6.8 processor minutes before the targets were fixed.
      - The CI time and processor time in the README.
    * - T9
      - The crossings of the ranges were misnamed, and fast and hot at low supply had no run.
      - minor
      - The crossings are slow and cold at high supply, fast and hot at low supply, and passives against transistors both ways.
-     - ``make crossings``, results in the datasheet.
+     - ``make crossings``, results in the datasheet; the copier's margin misses at the crossings of passives against transistors and is listed.
