@@ -83,12 +83,12 @@ The architecture was reviewed against the specification by reading and hand calc
      - The hold gates are open only from the rise of ``ck`` until ``shut``, ``ck`` delayed 30 to 47 ns, so nothing at the strobe's fall reaches ``hit``. The channel and trim benches integrate with Gear.
      - ``strobe`` bench, rows ``latch_flips`` and ``latch_decisions`` (max 0) at every corner; the trim rows on 60 complete samples; the planted fault ``latch_window``.
    * - T2
-     - A dark pixel inverts. With no background and a return of 0.16 nA the frame-end difference is negative (-46.8 mV at tt), because the copier's diode and ``sub`` on their picoampere floor lag the modulation by more than 90 degrees.
+     - A dark pixel inverts. With no background and a return of 0.16 nA the frame-end difference is negative (-42.9 mV at tt on the extracted core, 5 of 5 frames missed; a return of 16 nA gives 71.2 mV), because the copier's diode and ``sub`` on their picoampere floor lag the modulation by more than 90 degrees.
      - serious, outside the specification's rows
      - None in this revision; a pedestal current at the copier's input that the filter removes like background is the candidate. Listed as open with its figures.
      - Dark-pixel case (mode 1) of the ``channel`` bench at returns of 0.16 nA and 16 nA, run by ``make cases`` outside CI; listed in ``signoff/pending``.
    * - T3
-     - A background step of either sign reads as a laser or as its absence. A halving after calibration gives a positive frame-end difference and a false frame.
+     - A background step of either sign reads as a laser or as its absence. A halving after calibration gives a positive frame-end difference and a false frame: +26.4 mV at 1 nA and +43.9 mV at 100 nA, one false frame each, at tt on the extracted core; a doubling at 10 nA gives down to -30.0 mV.
      - serious, outside the specification's rows
      - None in this revision. Listed as open with its figures.
      - Halving (mode 4) at 1 nA and 100 nA and doubling (mode 3) at 10 nA of the ``channel`` bench, run by ``make cases`` outside CI; listed in ``signoff/pending``.
