@@ -27,7 +27,7 @@ build/layout/core.gds: layout/core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null
 
 # channel at typical and 10 nA, with a plot of the integrators over a frame
-channel: rtl
+channel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=0 --out build/channel
 	$(PYTHON) doc/plot_channel.py build/channel doc/channel_frame.png
 

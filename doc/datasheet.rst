@@ -6,15 +6,15 @@ Jestra is one channel of a light-section range finder on SKY130 with 1.8 V devic
 Operation
 ---------
 
-The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 247 Hz and 354 Hz over background and corner. NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
+The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 235 Hz and 333 Hz over background and corner on the extracted core. NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
 
-An NMOS pair matched to M_log and M_bl takes Vmod and Vbl with a 2 nA tail, so its drain currents divide as I_log over I_bl. During MPY+ the pair's drains discharge C2 and C3, during MPY- they swap, and in the gaps both go to a dump node. Over a frame of five 100 us periods the common mode falls by about 0.48 V, and a laser in phase with MPY+ makes out_p - out_n positive. Two source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC on its outputs, a StrongARM latch and a set-reset latch give the decision ``hit`` at each frame's strobe.
+An NMOS pair matched to M_log and M_bl takes Vmod and Vbl with a 2 nA tail, so its drain currents divide as I_log over I_bl. During MPY+ the pair's drains discharge C2 and C3, during MPY- they swap, and in the gaps both go to a dump node. Over a frame of five 100 us periods the common mode falls by about 0.45 V, and a laser in phase with MPY+ makes out_p - out_n positive. Two source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC on its outputs, a StrongARM latch and a set-reset latch give the decision ``hit`` at each frame's strobe. The set-reset latch listens to the StrongARM only in a window that opens as the strobe rises and closes 30 to 47 ns later, when the strobe, delayed by a 350 kohm and 150 fF network, shuts the two hold gates; so nothing that happens while the StrongARM precharges at the strobe's fall reaches ``hit``.
 
 At start-up the controller holds the filter in preset for three frames, lets it settle for one, then searches the trim code in eight frames, MSB first, with the laser off. A bit is kept when the comparator gives no hit, so the result c* is the largest code without a hit. The channel then runs at c* - thr (thr = 44 steps, about 20 mV), so a frame trips only when the laser adds more than the threshold.
 
 .. image:: channel_frame.png
 
-The integrators' outputs over a background frame and a -16 dB frame at 10 nA and typical conditions (``make channel``, which runs ``signoff sim signoff/jestra.toml channel --corner tt --at ibg=10n --at mode=0``).
+The integrators' outputs over a background frame and a -16 dB frame at 10 nA and typical conditions on the extracted core (``make channel`` at revision 4ca0fc8, frame-end signal 96.9 mV, which runs ``signoff sim signoff/jestra.toml channel --corner tt --at ibg=10n --at mode=0``).
 
 Channel ports
 -------------
@@ -73,7 +73,7 @@ laser_sync   out       10 kHz laser phase, low until the frame after cal_done
 Results
 -------
 
-The figures come from one run of ``make test`` (``signoff run signoff/jestra.toml``) on the schematic netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each.
+The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone at revision 4ca0fc8, whose circuits, layout and benches this revision keeps. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -82,62 +82,187 @@ The figures come from one run of ``make test`` (``signoff run signoff/jestra.tom
      - Limit
      - Result
      - Where
+     - Source
    * - Missed -16 dB frames after calibration, 1 nA to 100 nA
      - 0
      - 0
      - every corner
+     - extracted core
    * - Frame-end signal at -16 dB, smallest
      -
-     - 63.3 mV (75.9 mV at tt)
+     - 72.5 mV (83.9 mV at tt)
      - ss_cold, 1 nA
+     - extracted core
    * - False frames in ten background frames
      - 0
      - 0
-     - every corner
+     - every corner, 1 nA and 100 nA
+     - extracted core
    * - Missed -20 dB frames (stretch)
      - 0
-     - 0
+     - 0, smallest signal 47.1 mV
      - every corner
+     - extracted core
    * - Calibration time from vdd at 1.62 V
      - 10 ms
-     - 6.04 ms, 6.89 ms worst
-     - tt, ss_cold at 100 nA
+     - 6.04 ms, 7.16 ms worst
+     - tt; ss_cold at 100 nA
+     - extracted core
    * - Pair tail drain voltage at 1 nA
      - 220 mV
-     - 262 mV
+     - 271.8 mV
      - ff_hot
+     - extracted core
+   * - Missing resets, strobes and steering edges
+     - 0
+     - 0
+     - tt, 1 nA to 100 nA
+     - extracted core
    * - Filter corner
      - 100 Hz to 1 kHz
-     - 247 Hz to 354 Hz
+     - 235.5 Hz to 332.5 Hz
      - every corner, 1 nA and 100 nA
+     - extracted core
+   * - Copier margin over 4 UT
+     - 100 mV
+     - 131.2 mV
+     - ff_hot, 100 nA
+     - extracted core
+   * - Signal lost to front-end settling at 1 nA
+     - 15%
+     - 16.35%, 16.54%, 16.68% (open)
+     - tt, ss_cold, ff_hot
+     - extracted core
    * - Largest trim step
      - 1 mV
-     - 0.88 mV
-     - ss_cold, 57 of 60 samples
+     - 0.81 mV
+     - ss_cold, 60 samples
+     - extracted core
    * - Untrimmed offset over trim range, sigma
      - 0.25
-     - 0.069
+     - 0.050
      - ff_hot
+     - extracted core
    * - Offset after trim
      - 1.5 mV
-     - 4.16 mV, 7 of 57 samples missed (open)
-     - tt and ff_hot
+     - 1.06 mV
+     - tt, 60 samples
+     - extracted core
+   * - Changes of ``hit`` after the strobe falls
+     - 0
+     - 0
+     - every corner
+     - schematic latch
+   * - Wrong latch decisions at half a trim step
+     - 0
+     - 0
+     - every corner
+     - schematic latch
    * - Supply current, photocurrent excluded
      - 4 uA
-     - 1.28 uA at 1 nA, 1.53 uA at 100 nA
+     - 1.30 uA at 1 nA, 1.55 uA at 100 nA
      - tt
+     - extracted core
    * - Bias start-up after vdd reaches 1.62 V
      - 250 us
-     - 82 us
+     - 83.5 us
      - ss_cold, 10 us ramp
+     - schematic
    * - Bias loop phase margin (estimate from the closed loop)
      - 45 deg
-     - 76 deg
+     - 76.3 deg
      - every corner
+     - schematic
+   * - Copy mismatch of the copier at 1 nA, sigma (estimate)
+     -
+     - 5.65%
+     - tt, 20 seeds
+     - schematic copier
    * - Frame noise at the integrators (estimate from .noise)
      -
-     - 2.2, 1.0 and 0.73 mV rms at 1, 10 and 100 nA
+     - 2.39, 0.97 and 0.69 mV rms at 1, 10 and 100 nA
      - tt
+     - extracted core
+
+The settling loss misses its 15% on the extracted core (13.0 to 13.4% on the schematic) and stands open, with its attempts in the failure notes. Outside the specification's rows, ``make cases`` at revision 4ca0fc8 on the extracted core at tt gives: a dark pixel with a return of 0.16 nA misses 5 of 5 frames (-42.9 mV), with 16 nA it detects every frame (71.2 mV); a background halving after calibration gives one false frame at 1 nA (+26.4 mV) and at 100 nA (+43.9 mV); a doubling at 10 nA gives -30.0 mV and no false frame; a laser of ten times the background at 10 nA is detected in every frame (588 mV). These stand open too.
+
+Crossings of the ranges
+-----------------------
+
+Beyond the three corners, each block's shortest bench and the channel were run once, outside CI, by ``make crossings`` at revision 0650824, whose circuits and core this revision keeps: slow and cold at high supply (ss_cold_high: ss, 0 C, 1.98 V, high R and C), fast and hot at low supply (ff_hot_low: ff, 70 C, 1.62 V, low R and C), and the passives against the transistors (ss_cold_fast_rc: ss, 0 C, 1.62 V, low R and C; ff_hot_slow_rc: ff, 70 C, 1.98 V, high R and C). The core is the extracted one; the channel ran at the first two crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - Result over the crossings
+     - Worst at
+   * - Bias start-up, 10 us and 1 ms ramps (bias_startup)
+     - 250 us
+     - 75.3 us
+     - ff_hot_slow_rc
+   * - Bias loop phase margin (bias_stability)
+     - 45 deg
+     - 72.8 to 76.3 deg
+     - ff_hot_slow_rc
+   * - Filter corner, 1 nA and 100 nA (lpf_corner)
+     - 100 Hz to 1 kHz
+     - 183.7 to 442.8 Hz
+     - ff_hot_slow_rc 100 nA, ss_cold_fast_rc 1 nA
+   * - Copier margin over 4 UT, 1 nA and 100 nA (copier_margin)
+     - 100 mV
+     - 90.3 mV and 96.8 mV, missed; 124.4 mV or more at the other two
+     - ff_hot_slow_rc and ss_cold_fast_rc, 100 nA
+   * - Settling loss at 1 nA (settling_loss)
+     - 15%
+     - 15.4 to 17.6%, missed as at the corners
+     - ff_hot_low
+   * - Changes of ``hit`` after the strobe falls (latch_flips)
+     - 0
+     - 0
+     - every crossing
+   * - Wrong decisions at half a trim step (latch_decisions)
+     - 0
+     - 0
+     - every crossing
+   * - Missed -16 dB and -20 dB frames, false frames, 1 nA and 100 nA (detect, stretch_20db, no_false)
+     - 0
+     - 0
+     - ss_cold_high, ff_hot_low
+   * - Frame-end signal at -16 dB
+     -
+     - 74.4 mV to 96.5 mV
+     - ss_cold_high 1 nA
+   * - Calibration time
+     - 10 ms
+     - 6.04 to 6.82 ms
+     - ss_cold_high 100 nA
+   * - Pair tail drain voltage at 1 nA (tail_headroom)
+     - 220 mV
+     - 268.6 mV
+     - ff_hot_low
+   * - Missing resets and edges (frame_resets, frame_edges)
+     - 0
+     - 0
+     - ss_cold_high, ff_hot_low
+
+The copier's margin falls under its row at the crossings of passives against transistors because the vcp replica's current follows the bias resistor while the copier's current does not; it is listed in ``signoff/pending`` (``crossing_copier_margin``).
+
+Drawn core
+----------
+
+The core (copier, filter, log stage and integrator) is drawn as one cell ``core`` by ``layout/core.tcl``, a Magic script that places the kit's devices and writes out every wire; ``make layout`` writes ``build/layout/core.gds``. It measures 121.3 um by 103.8 um, 12,589 um2, of which the two 1 pF integrating capacitors take the lower half.
+
+.. image:: core.png
+
+- The copier's three mirror devices are interdigitated with dummies at the row ends, each cascode under its mirror's drain; the log stage's mirrors share the copier's n-well inside one n-tap ring.
+- M_log, M_bl and the pair's two devices stand in a common-centroid quad, M_log and M_bl on one diagonal, the pair on the other, with a dummy at each row end, in a p-tap ring.
+- M_nd's four units sit on the corners of one array, the baseline sink in its middle and the three sub sinks around it, with dummies at the row ends.
+- C2 and C3 are four 11.18 um MIM units each in a checkerboard inside a ring of dummy units; C1 and C0 stand in a column to their right, with the baseline capacitor above them.
+- ``sub`` runs from the copier straight down onto M_log's gate and ``vbl`` beside the pair, both clear of the phases, which enter on the far side of the switches. Supplies run in rings of metal 1 and metal 2.
+
+The extracted wiring capacitance, from ``make test`` (``signoff extract`` of ``signoff/core.toml`` and ``layout/netcap.py``), is 6.30 fF on ``sub``, 15.86 fF on ``vbl``, 76.72 fF on ``f2`` and 7.36 fF on ``pd``. ``signoff run signoff/core.toml`` runs DRC, LVS and extraction of the core, the filter's corner through the extracted core at every corner, and the planted layout fault ``pair_drains`` (the pair's drain tracks crossed), which LVS catches.
 
 Blocks
 ------
@@ -145,17 +270,22 @@ Blocks
 ============ ==========================================================================
 Block        Main choices
 ============ ==========================================================================
-copier       pfet_01v8_hvt mirrors W = 1, L = 8, cascodes W = 1, L = 4 on ``vcp``
-lpf          M_nd four units of W = 2, L = 8; sinks three and one unit, cascoded; M_q W = 1,
-             L = 4; pseudo-resistors W = 6.5, L = 4; two 22.4 um MIM squares
-logstage     M_log and M_bl W = 2, L = 1; lift diode W = 1, L = 8; 20 pA floor mirror
-integrator   pair W = 2, L = 1 matched to M_log; PMOS steering, dump and reset switches;
-             two 1 pF MIM capacitors
+copier       pfet_01v8_hvt mirrors W = 1.5, L = 5.3 (8 um2, light gate load on ``pd``),
+             cascodes W = 2, L = 1 on ``vcp``; the vcp replica is four hvt units
+             W = 0.42, L = 15 on a 23 nA diode W = 7.4, L = 4
+lpf          M_nd four units of W = 2, L = 8; sinks three and one unit, cascoded by lvt
+             devices; M_q W = 1, L = 4; pseudo-resistors W = 6.5, L = 4; two 22.4 um
+             MIM squares
+logstage     M_log and M_bl lvt W = 2, L = 1; lift diode W = 1, L = 8; 20 pA floor
+             mirror; 80 fF on ``vbl`` for the baseline's phase advance
+integrator   pair lvt W = 2, L = 1 matched to M_log; PMOS steering, dump and reset
+             switches; C2 and C3 each four interleaved 11.18 um MIM units (1 pF)
 follower     NMOS W = 2, L = 4 on 0.25 uA sinks
 preamp       PMOS pair W = 40, L = 0.5 with 325 kohm degeneration, 0.5 uA tail, gain about 6
 trimdac      PMOS units W = 2, L = 8 of 0.3 nA, seven thermometer segments of 32 units,
              binary 16 to 1, one dummy unit
-latch        StrongARM, equal inverters, NOR set-reset latch
+latch        StrongARM with an 8 um input pair, NOR set-reset latch behind two NOR3 hold
+             gates, hold window from a res_high_po of 350 kohm and a 150 fF MIM
 bias         constant-Vgs loop with 4.6 Mohm res_high_po (about 100 nA), 1 pF compensation,
              lvt start-up diode, cascoded mirrors
 ============ ==========================================================================

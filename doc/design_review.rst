@@ -106,7 +106,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - CI had about 10% of headroom before the extracted core, with a trim sample near 3 CPU-minutes and a channel run near 5.
      - serious for CI
      - KLU in the channel and trim benches, a 10 us step limit in the trim frames, steering off in the trim bench's preset frames and readout, no settling frame and three laser trials in the trim bench, and the cases outside the specification's rows moved to ``make cases``. One extracted channel run was timed at 6.8 processor minutes before the targets were fixed.
-     - The CI time and processor time in the README.
+     - The CI time and processor time in the README: the CI run at revision 4ca0fc8 took 23.7 minutes on 8 cores and 178.4 processor minutes. A channel run still takes 5.1 processor minutes alone against the 4 aimed at, and the total holds with 1% to spare; listed in ``signoff/pending`` (``cpu_per_run``).
    * - T9
      - The crossings of the ranges were misnamed, and fast and hot at low supply had no run.
      - minor

@@ -27,6 +27,9 @@ Copier mirror too slow at 1 nA
 Copier cascodes without headroom at ss_cold and 100 nA
    The vcp replica of two regular PMOS diodes at 1 nA needed about 1.6 V at ss_cold, so ``vcp`` fell to 28 mV and the copier's cascodes kept 0.06 to 0.11 V. A new replica alone could not mend it, because ``sub`` sat at 1.25 V with the laser on, 0.34 V below the supply, where two saturated devices need 0.39 V. M_log, M_bl and the pair are now lvt devices, which lowers ``sub`` by 118 mV, the filter's sink cascodes are lvt, which lowers ``vn`` by 128 mV, and ``vcp`` comes from four hvt units in series at 23 nA, of the cascodes' own type. The smallest margin over 4 UT is now 131 mV. A wider lift diode gained only 49 mV and cost 33 mV of the pair's tail headroom at ff_hot.
 
+Copier margin at the crossings of passives against transistors
+   At 100 nA the copier's margin over 4 UT is 96.8 mV at ss with low R and C (1.62 V, 0 C, the sink cascode) and 90.3 mV at ff with high R and C (1.98 V, 70 C, the mirror devices), against the 100 mV of its row (``make crossings``, extracted core). The vcp replica's 23 nA comes from the bias generator and so follows the bias resistor, while the copier's current is the photocurrent, so the copier's devices and the sink cascode share out the headroom differently once the resistor leaves its corner with the transistors. Not mended in this revision; listed as open.
+
 Front-end bench stalling on the supply ramp
    With some mirror sizes the front-end bench stalled at ss_cold and ff_hot during the supply ramp, because a full photocurrent at zero supply forward-biases the kit diode. The background now rises with the supply in that bench.
 
@@ -131,4 +134,4 @@ Unequal integrating capacitors
    The first routing ran out_p along the dummy units and out_n between the active ones, which gave 82.0 fF and 67.7 fF to ground, a 1.4% mismatch of the 1 pF capacitors. Two metal 4 tracks in every gap between columns, one short and one long for each output, balance them (77.2 fF and 77.6 fF).
 
 Settling loss on the drawn core
-   The first floorplan put 11.9 fF on ``sub`` and 20.7 fF on the source of the sub sinks' cascode, and the front end lost 21% of the signal to settling at 1 nA. The log pair now sits under the copier's ``sub`` output, the floor mirror beside the copier and the filter's cascodes under it, which brought ``sub`` to 6.3 fF and the loss to 16.3 to 16.6%, still above the 15% of the budget. Each femtofarad on ``sub`` costs about 0.8%, on the cascode's source 0.25% and on ``pd`` 0.2%. A larger or smaller baseline capacitor makes it worse (17.4% at 5.5 um, 18.2% at 7.0 um). The row stays open after these attempts.
+   The first floorplan put 11.9 fF on ``sub`` and 20.7 fF on the source of the sub sinks' cascode, and the front end lost 21% of the signal to settling at 1 nA. The log pair now sits under the copier's ``sub`` output, the floor mirror beside the copier and the filter's cascodes under it, which brought ``sub`` to 6.3 fF and the loss to 16.3 to 16.7% (CI run at revision 4ca0fc8), still above the 15% of the budget. Each femtofarad on ``sub`` costs about 0.8%, on the cascode's source 0.25% and on ``pd`` 0.2%. A larger or smaller baseline capacitor makes it worse (17.4% at 5.5 um, 18.2% at 7.0 um). The row stays open after these attempts.

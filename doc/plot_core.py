@@ -6,7 +6,7 @@ import sys
 
 import pya
 
-WIDTH = 1600
+WIDTH = 900
 
 
 def main(gds, output):

@@ -11,56 +11,67 @@ Jestra is one pixel channel of a light-section range finder on SKY130 with 1.8 V
  bias (constant-Vgs, start-up) --> every current and vcp      jestra_ctrl --> drivers --> mpy, int_rst, preset, cmp_clk, trim[7:0]
 ```
 
-The filter's corner is set by the gate bias of its pseudo-resistors (a 20 pA replica), not by the photocurrent. The filtered average is subtracted from the photocurrent at `sub`, and the difference, riding on a quarter of the average, drives a subthreshold log stage against a matched baseline. A weak-inversion pair matched to the log stage turns Vmod - Vbl back into a bounded current difference, which MPY+ and MPY- steer onto two 1 pF capacitors. Source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC, and a StrongARM latch make the decision. The controller `jestra_ctrl` runs the frame and, at start-up, an 8-bit successive-approximation search on the DAC with the laser off.
+The filter's corner is set by the gate bias of its pseudo-resistors (a 20 pA replica), not by the photocurrent. The filtered average is subtracted from the photocurrent at `sub`, and the difference, riding on a quarter of the average, drives a subthreshold log stage against a matched baseline. A weak-inversion pair matched to the log stage turns Vmod - Vbl back into a bounded current difference, which MPY+ and MPY- steer onto two 1 pF capacitors. Source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC, and a StrongARM latch behind a short hold window make the decision. The controller `jestra_ctrl` runs the frame and, at start-up, an 8-bit successive-approximation search on the DAC with the laser off.
+
+The core (copier, filter, log stage and integrator) is drawn in Magic (`layout/core.tcl`) as one cell, and every channel figure below is simulated with that core as extracted; the bias, drivers, followers, preamplifier, DAC and latch are the schematic netlists of `circuits/`.
 
 ## Results
 
-All figures below come from one CI run of `make test` (`signoff run signoff/jestra.toml`) at revision a120598, whose circuits and benches this revision keeps, on the schematic netlists, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Trim rows use 20 fixed mismatch seeds at each corner.
+All figures below come from one CI run (`.ci/run`, which calls `make test`) in a fresh clone with an empty HOME at revision 4ca0fc8, whose circuits, layout and benches this revision keeps. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C); the trim rows use 20 fixed mismatch seeds at each corner, 60 samples, all of which completed.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Missed -16 dB frames after calibration, 1 nA, 10 nA, 100 nA | 0 | 0 | every corner | schematic |
-| Smallest frame-end signal at -16 dB | | 63.3 mV | ss_cold, 1 nA | schematic |
-| Margin of that signal over the threshold (44 nominal steps) | | 43.4 mV | ss_cold, 1 nA | schematic |
-| False frames in ten background frames | 0 | 0 | every corner, 1 nA to 100 nA | schematic |
-| Missed -20 dB frames (stretch) | 0 | 0 | every corner | schematic |
-| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms (6.89 ms worst) | tt (ss_cold, 100 nA) | schematic |
-| Pair tail drain voltage at 1 nA | 220 mV or more | 262 mV | ff_hot | schematic |
-| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 247 Hz to 354 Hz | ss_cold 100 nA to ff_hot 1 nA | schematic |
-| Largest trim step, referred to out_p - out_n | 1 mV | 0.88 mV | ss_cold (57 of 60 samples, see below) | schematic |
-| Untrimmed offset over trim range, sigma | 0.25 | 0.069 | ff_hot | schematic |
-| Offset after trim, every seed | 1.5 mV | 4.16 mV, missed in 7 of 57 samples | tt and ff_hot | schematic |
-| Supply current, photocurrent excluded | 4 uA | 1.28 uA (1 nA), 1.53 uA (100 nA) | tt | schematic |
-| Bias start-up after vdd reaches 1.62 V | 250 us | 82 us | ss_cold, 10 us ramp | schematic |
-| Bias loop phase margin (closed-loop estimate) | 45 deg | 76 deg | every corner | schematic |
-| Frame noise at the integrators (estimate from .noise) | | 2.2, 1.0 and 0.73 mV rms | tt, 1, 10 and 100 nA | schematic |
-| Dark pixel, -16 dB return of 1 nA (printed) | | 5 of 5 frames missed | tt | schematic |
-| Laser ten times the background (printed) | | 0 missed | tt, 10 nA | schematic |
-| Background doubling after calibration (printed) | | 0 false | tt, 10 nA | schematic |
+| Missed -16 dB frames after calibration, 1 nA, 10 nA, 100 nA | 0 | 0 | every corner | extracted core |
+| Smallest frame-end signal at -16 dB | | 72.5 mV (83.9 mV at tt) | ss_cold, 1 nA | extracted core |
+| False frames in ten background frames, 1 nA and 100 nA | 0 | 0 | every corner | extracted core |
+| Missed -20 dB frames (stretch) | 0 | 0 (smallest signal 47.1 mV) | every corner | extracted core |
+| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms, 7.16 ms worst | tt; ss_cold 100 nA | extracted core |
+| Pair tail drain voltage at 1 nA | 220 mV | 271.8 mV | ff_hot | extracted core |
+| Missing resets, strobes and steering edges in the channel bench | 0 | 0 | tt, 1 nA to 100 nA | extracted core |
+| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 235.5 Hz to 332.5 Hz | ss_cold 100 nA to ff_hot 1 nA | extracted core |
+| Copier margin over 4 UT, 1 nA and 100 nA | 100 mV | 131.2 mV | ff_hot, 100 nA | extracted core |
+| Signal lost to front-end settling at 1 nA | 15% | 16.35%, 16.54%, 16.68%: missed, open | tt, ss_cold, ff_hot | extracted core |
+| Largest trim step, referred to out_p - out_n | 1 mV | 0.81 mV | ss_cold, sample 12 of 60 | extracted core |
+| Untrimmed offset over trim range, sigma | 0.25 | 0.050 | ff_hot | extracted core |
+| Offset after trim, every seed | 1.5 mV | 1.06 mV | tt, sample 17 of 60 | extracted core |
+| Changes of `hit` after the strobe falls, half a trim step around balance | 0 | 0 | every corner | schematic latch |
+| Wrong latch decisions at half a trim step | 0 | 0 | every corner | schematic latch |
+| Supply current, photocurrent excluded | 4 uA | 1.30 uA (1 nA), 1.55 uA (100 nA) | tt | extracted core |
+| Bias start-up after vdd reaches 1.62 V | 250 us | 83.5 us | ss_cold, 10 us ramp | schematic |
+| Bias loop phase margin (closed-loop estimate) | 45 deg | 76.3 deg | every corner | schematic |
+| Copy mismatch of the copier at 1 nA, sigma of 20 seeds (estimate) | | 5.65% | tt | schematic copier |
+| Frame noise at the integrators (estimate from .noise) | | 2.39, 0.97 and 0.69 mV rms | tt, 1, 10 and 100 nA | extracted core |
+| DRC, LVS and extraction of the drawn core | clean | clean, 12,589 um2 | | drawn core |
+| Wiring capacitance on `sub`, `vbl`, `f2`, `pd` | | 6.30, 15.86, 76.72, 7.36 fF | | drawn core |
+| Planted faults `latch_window` (circuit) and `pair_drains` (layout) | caught | caught | every corner; LVS | |
 
-Three trim samples (tt seed 14, ss_cold seed 20, ff_hot seed 13) end in ngspice errors: a stop condition of their search was passed over and the run went on to its end, so signoff voids them and the trim rows stand open. The offset after trim misses its limit in some seeds because the comparator's hold latch can change state as the strobe falls (`doc/failures.rst`). Both stand in `signoff/pending`, with the real-number model, the logic bench and flow, the drawn core and the planted faults, which are not built yet.
+The settling loss misses its 15% by 1.4 to 1.7 points on the extracted core (13.0 to 13.4% on the schematic) and stands open in `signoff/pending` with its attempts; so do the parts not built yet (the real-number model, the logic bench and the controller's flow, and the faults that come with them) and the project's own findings outside the specification's rows. Three of them come from runs outside CI, at revision 4ca0fc8 for the first two and 0650824 for the third, each on the extracted core: a dark pixel (a return of 0.16 nA with no background misses 5 of 5 frames at -42.9 mV; a return of 16 nA gives 71.2 mV, `make cases`), a background step after calibration (halving gives one false frame at 1 nA, +26.4 mV, and at 100 nA, +43.9 mV; doubling at 10 nA gives -30.0 mV, `make cases`), and the copier margin at the crossings of passives against transistors (90.3 mV and 96.8 mV at 100 nA, `make crossings`). A laser of ten times the background at 10 nA is detected in every frame (588 mV, `make cases`). The datasheet holds the crossings' table.
 
-Every figure comes from the schematic netlists in `circuits/` (the core is not drawn yet), simulated in ngspice with the kit's models through `signoff`.
+That CI run took 1419 s (23.7 minutes) on this machine's 8 cores and 178.4 processor minutes in all (10,630 s user and 72 s system, the simulators included), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel. Of that, the 60 trim samples took about 123 processor minutes (2.1 minutes a sample with eight running at once) and the nine channel runs about 49 (5.5 minutes a run). Run alone from that CI run's decks (trim at tt, sample 17; channel at tt, 1 nA), a trim sample takes 1.5 processor minutes and a channel run 5.1, above the 4 aimed at; with the total 1% under its 180 processor minutes this stands open in `signoff/pending` (`cpu_per_run`).
 
 ## Commands
 
 ```
-make test       # build the controller for d_cosim, run the whole sign-off, print the open items
+make test       # build the controller for d_cosim and the drawn core, run both sign-offs, print the open items
+make layout     # the drawn core, build/layout/core.gds, from layout/core.tcl
+make check      # unit tests of the benches' measurement scripts
 make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the integrators over a frame
+make cases      # cases outside the specification's rows at typical: dark pixel, background steps, strong laser
+make crossings  # the block benches at the crossings of the ranges, and the channel at two of them
 ```
 
-`make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs Python with NumPy and Matplotlib.
-
-The whole CI (`.ci/run` in a fresh clone with an empty HOME) took 30 minutes on this machine's 8 cores, 218 CPU-minutes in all, and ended SIGNOFF OPEN. A channel run takes about 5 CPU-minutes and a trim sample about 3, above the 3 and 1 of the budget.
+`make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Magic, Netgen and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs a Python with NumPy and Matplotlib (`make channel PYTHON=...` names it), and `doc/plot_core.py` Python with the klayout module.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, `core.spice` and `channel.spice` above them |
+| `layout/core.tcl` | Magic script that draws the core; `netcap.py` prints the extracted wiring capacitance |
 | `rtl/jestra_ctrl.sv` | the controller |
-| `benches/` | ngspice testbenches, with `ctrl.inc` (controller in d_cosim), `frame.inc` (bench-driven controls) and `photodiode.inc` |
-| `signoff/` | `jestra.toml`, the project's copy of the locked limits, and `pending` |
-| `doc/` | `design_review.rst`, `failures.rst`, the plot script |
+| `benches/` | ngspice testbenches, with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
+| `signoff/` | `jestra.toml` (the channel), `core.toml` (the drawn core), the project's copy of the locked limits, and `pending` |
+| `tests/` | unit tests of `edges.py` and `netcap.py`; `faults/` holds the planted faults, patches applied to a copy |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, the plot scripts and their pictures |
 
-The ports of the channel and of the controller, the frame timing and the main sizes of each block are in `doc/datasheet.rst`.
+The ports of the channel and of the controller, the frame timing, the drawn core and the main sizes of each block are in `doc/datasheet.rst`.
