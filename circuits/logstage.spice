@@ -16,7 +16,7 @@ XMmbl vbl imin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 * baseline phase advance
 * vbl lags the lift node on purpose. when the laser steps the current in the lift diode, vmod - vbl
 * first takes the lift step, which cancels most of the lag of pd and sub at 1 na
-XCbl vbl vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 80 ff, about five times the load on sub
+XCbl vbl vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 80 ff; 5.5 um and 7.0 um squares lost more signal to settling on the drawn core (design failures, settling loss on the drawn core)
 
 * lift diode
 XMlift vls vls vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low density keeps the tail above 0.24 V at ff_hot

@@ -71,12 +71,12 @@ The architecture was reviewed against the specification by reading and hand calc
      - With a weak-inversion preamplifier the DAC takes 0.70 of the tail at code 0, so the pair's gm halves and a 0.45 mV step becomes about 1 mV at the ends of the range, while a readout referred through one gain reports the middle step.
      - serious
      - The preamplifier pair is degenerated (325 kohm in each source) and the DAC unit is 0.3 nA, so the DAC's full scale is 0.15 of the tail. The trim bench refers every code to the input that balances it.
-     - ``trim`` bench, row ``trim_step``; ``comparator`` bench prints the steps at the ends and in the middle.
+     - ``trim`` bench, row ``trim_step``. The ``comparator`` bench prints the steps at the ends and in the middle (0.45 to 0.48 mV at tt, ``signoff sim`` at revision 532c6ee); CI does not run it, as no row reads it.
    * - S3
      - ``laser_sync`` toggling from reset would fire the laser during the search, trimming a return out as offset or setting cal_fail.
      - serious
      - The controller holds ``laser_sync`` low until cal_done and starts it at the next frame boundary. The channel bench drives its laser from ``laser_sync``.
-     - ``controller`` bench (``laser_before_cal``), ``channel`` bench. The self-checking logic bench is not built yet and is listed in ``signoff/pending``.
+     - ``controller`` bench (``laser_before_cal`` = 0, laser rising at 6.526 ms after cal_done at 6.016 ms, ``signoff sim`` at tt at revision 532c6ee); CI does not run it, as no row reads it. The ``channel`` bench drives its laser from ``laser_sync``. The self-checking logic bench is not built yet and is listed in ``signoff/pending``.
    * - T1
      - The comparator changed its decision as the strobe fell. In trim sample 18 at tt the strobe of code 96 left ``outb`` at 1.12 V and ``outa`` at 0.70 V with ``hit`` set, and the search ended 9 codes off, 4.16 mV after trim. The review traced it to the small precharge devices of the inner nodes. The waveforms show ``ck`` still high at that step: a time step across the strobe's fall was rejected at the frames' reltol of 1e-3 and the retry restarted the StrongARM in its other state while the hold gates were open. Trapezoidal steps also rang on the strobe and let numerical kickback decide strobes near balance (tt samples 2 and 9, up to 1.6 mV after trim).
      - serious
