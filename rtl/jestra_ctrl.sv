@@ -56,6 +56,21 @@ module jestra_ctrl #(
     logic [7:0] code_found;
     logic [8:0] code_margin;
 
+    // reset release
+    // rst_n is asserted at once but released through two flops, so that a release near a clock
+    // edge cannot start some counters a cycle before the others
+    logic [1:0] rst_sync;
+    logic       rst_n_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rst_sync <= '0;
+        else
+            rst_sync <= {rst_sync[0], 1'b1};
+    end
+
+    assign rst_n_sync = rst_sync[1];
+
     // counters
     always_comb begin
         cycle_next  = cycle;
@@ -87,8 +102,8 @@ module jestra_ctrl #(
     assign code_found  = hit ? kept : (kept | mask);
     assign code_margin = {1'b0, code_found} - {3'b0, thr};
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             running     <= 1'b0;
             cycle       <= '0;
             period      <= '0;
