@@ -1,0 +1,2 @@
+# a tie cell that abuts some cells breaks npc.2 in the kit's DRC deck, so keep one site free on each side
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
