@@ -52,9 +52,15 @@ crossings: rtl layout
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
+# the model's parameters at typical, from the model bench, for the logic bench (committed)
+model-params: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-params
+	(echo "# copied by make model-params"; cat build/model-params/spec/model/tt/model_params.txt) > model/params_tt.txt
+
 # tests of the benches' own measurement scripts
 check:
 	$(PYTHON) -m unittest discover -s tests
+	$(PYTHON) -m unittest discover -s flow
 
 # the whole sign-off of the drawn core and of the channel, then the list of open items
 test: rtl layout check

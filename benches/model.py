@@ -60,7 +60,7 @@ def expand(path, seen=()):
     return lines
 
 
-def write_deck(work, name, params, f1_node):
+def write_deck(work, name, params, extracted):
     source = os.path.join(ROOT, "benches", name + ".sp")
     lines = expand(source)
     text = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}\n", f".include {os.environ['SIGNOFF_NETLIST']}\n"]
@@ -68,7 +68,9 @@ def write_deck(work, name, params, f1_node):
         # the last .param of a name wins, so the run's values go ahead of the control section
         if line.lower().startswith(".control"):
             text += [f".param {key}={value}\n" for key, value in params.items()]
-        text.append(line.replace("xcore.xlpf_f1", f1_node))
+        if not extracted:
+            line = line.replace("xcore.xlpf_", "xcore.xlpf.").replace("xcore.xint_", "xcore.xint.")
+        text.append(line)
     deck = os.path.join(work, name + "_" + "_".join(f"{k}{v}" for k, v in params.items()) + ".sp")
     with open(deck, "w") as out:
         out.writelines(text)
@@ -153,7 +155,8 @@ def core_parameters(rows):
         elif row[0] == "bias":
             bias[number(row[1])] = [number(x) for x in row[2:6]]
         elif row[0] == "integrator":
-            integrators[row[1]] = number(row[2])
+            values = [number(x) for x in row[2:11]]
+            integrators[row[1]] = (values[0], [complex(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)])
     omega = 2 * math.pi * AC_HZ
     tables = {}
     for background in BACKGROUNDS:
@@ -209,6 +212,8 @@ def core_parameters(rows):
         rows_of = (3, 0, 1, 2)
         z = [[admittances[(key, source)][row] for source in sources] for row in rows_of]
         y = invert(z)
+        if key == BACKGROUNDS[1]:
+            admittance_10n = y
         cap = [[y[r][k].imag / omega for k in range(4)] for r in range(4)]
         c_f2 = (1 / admittances[(key, "iac_f2")][4]).imag / omega
         c_f1 = (1 / admittances[(key, "iac_f1")][5]).imag / omega
@@ -223,8 +228,13 @@ def core_parameters(rows):
                             ("pair_ratio", pair_ratio), ("c_f1", c_f1), ("c_f2", c_f2),
                             ("split", ratio["a"])):
             tables.setdefault(name, []).append(value)
-    tables["c_p"] = integrators["p"] / omega
-    tables["c_n"] = integrators["n"] / omega
+    tables["c_p"] = integrators["vop"][0] / omega
+    tables["c_n"] = integrators["von"][0] / omega
+
+    # drain-gate pull: with out_n (da's drain in mpy+) driven by 1 V, the nodes answer v = -Z y,
+    # with y the column of admittances to out_n, and a capacitor C to out_n has y = -j omega C
+    coupling = [sum(admittance_10n[r][k] * integrators["von"][1][k] for k in range(4)) for r in range(4)]
+    tables["c_drain"] = coupling[1].imag / omega
     return tables
 
 
@@ -244,7 +254,7 @@ def chain_parameters(rows):
 
 
 def frame_results(rows):
-    ends, windows, delays = {}, [], None
+    ends, windows, delays, dump = {}, [], None, None
     for row in rows:
         if row[0] == "frame_end":
             ends[int(round(number(row[1])))] = number(row[2]) - number(row[3])
@@ -252,33 +262,38 @@ def frame_results(rows):
             windows.append([number(x) for x in row[1:9]])
         elif row[0] == "delays":
             delays = [number(x) for x in row[1:5]]
+        elif row[0] == "dump":
+            dump = number(row[1])
         elif row[0] == "settle":
             # the filter bias must be settled through the background frame
             if abs(number(row[1])) > 1e-3:
                 raise BenchError(f"vq moved {number(row[1]) * 1e3:.2f} mV over the background frame")
-    if delays is None or len(windows) != 5 or any(k not in ends for k in BACKGROUND_FRAMES + LASER_FRAMES):
+    if delays is None or dump is None or len(windows) != 5 or any(k not in ends for k in BACKGROUND_FRAMES + LASER_FRAMES):
         raise BenchError("model_frames.txt is incomplete")
-    return ends, windows, delays
+    return ends, windows, delays, dump
 
 
-def window_weights(windows, delays, split, i_tail, c_p, c_n, timing):
-    """Charge of each window on each capacitor over the pair's share of the tail current and the
-    window's length, from the background frame's periods 1 to 4 (period 0 starts from the reset)."""
+def window_weights(windows, delays, i_tail, c_p, c_n, timing):
+    """Charge of each window on both capacitors over the tail current and the window's length, from
+    the background frame's periods 1 to 4 (period 0 starts from the reset)."""
     t_plus = (timing["ctrl_mpy_p_end"] - timing["ctrl_mpy_p"]) * 1e-6 + delays[1] - delays[0]
     t_minus = (timing["ctrl_mpy_n_end"] - timing["ctrl_mpy_n"]) * 1e-6 + delays[3] - delays[2]
-    i_a = i_tail * split / (1 + split)
-    i_b = i_tail / (1 + split)
-    sums = [0.0, 0.0, 0.0, 0.0]
-    count = 0
+    plus, minus, levels = [], [], []
     for frame, period, pa, na, pb, nb, pc, nc in windows:
         if period < 1:
             continue
-        sums[0] += (pa - pb) * c_p / (i_b * t_plus)
-        sums[1] += (na - nb) * c_n / (i_a * t_plus)
-        sums[2] += (pb - pc) * c_p / (i_a * t_minus)
-        sums[3] += (nb - nc) * c_n / (i_b * t_minus)
-        count += 1
-    return [s / count for s in sums]
+        plus.append(((pa - pb) * c_p + (na - nb) * c_n) / (i_tail * t_plus))
+        minus.append(((pb - pc) * c_p + (nb - nc) * c_n) / (i_tail * t_minus))
+        levels.append((pa + na + pc + nc) / 4)
+
+    # the tail's charge falls with the integrators' common mode: a line through the periods'
+    # total charge against their mean level, about the frame's mean level
+    mean_level = sum(levels) / len(levels)
+    weights = [0.5 * (p + m) for p, m in zip(plus, minus)]
+    mean_weight = sum(weights) / len(weights)
+    spread = sum((v - mean_level) ** 2 for v in levels)
+    slope = sum((v - mean_level) * (w - mean_weight) for v, w in zip(levels, weights)) / spread
+    return [sum(plus) / len(plus), sum(minus) / len(minus), slope / mean_weight, mean_level]
 
 
 def read_timing():
@@ -293,7 +308,7 @@ def read_timing():
     return timing
 
 
-def write_parameters(path, corner, tables, chain, delays, weights):
+def write_parameters(path, corner, tables, chain, delays):
     lines = [f"# jestra_channel parameters at {corner}, written by benches/model.py from block simulations",
              "# of the extracted core and the schematic blocks at that corner; tables at 1, 10 and 100 nA"]
 
@@ -315,13 +330,14 @@ def write_parameters(path, corner, tables, chain, delays, weights):
     scalar("c_n", tables["c_n"])
     for name, value in zip(("d_p_on", "d_p_off", "d_n_on", "d_n_off"), delays):
         scalar(name, value)
-    for name, value in zip(("w_p_plus", "w_n_plus", "w_p_minus", "w_n_minus"), weights):
-        scalar(name, value)
+    scalar("c_drain", tables["c_drain"])
+    scalar("dump", tables["dump"])
     scalar("chain_gain", chain["chain_gain"])
     for code, (balance, _, _) in sorted(chain["balance"].items()):
         scalar(f"balance_{code}", balance)
     lines.append("background " + " ".join(f"{b:.9e}" for b in BACKGROUNDS))
-    for name in ("copy_gain", "share", "sink_share", "n_pd", "n_log", "n_lift", "n_pair", "drain_gain"):
+    for name in ("copy_gain", "share", "sink_share", "n_pd", "n_log", "n_lift", "n_pair", "drain_gain",
+                 "w_plus", "w_minus", "tail_level_gain", "tail_level"):
         table(name)
     for first in NODES:
         for second in NODES:
@@ -363,24 +379,29 @@ def main():
     with open(os.path.join(work, ".spiceinit"), "w") as out:
         out.write(SPICEINIT)
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    f1_node = "xcore.xlpf_f1" if re.search(r"\bxlpf_f1\b", netlist) else "xcore.xlpf.f1"
+    # the extracted core names inner nets xlpf_f1, the schematic xlpf.f1
+    extracted = re.search(r"\bxlpf_f1\b", netlist) is not None
     timing = read_timing()
 
     # blocks
     reuse = options.reuse
-    tables = core_parameters(ngspice(work, write_deck(work, "model_core", {}, f1_node), "model_core.txt",
+    tables = core_parameters(ngspice(work, write_deck(work, "model_core", {}, extracted), "model_core.txt",
                                      reuse=reuse))
-    chain = chain_parameters(ngspice(work, write_deck(work, "model_chain", {}, f1_node), "model_chain.txt",
+    chain = chain_parameters(ngspice(work, write_deck(work, "model_chain", {}, extracted), "model_chain.txt",
                                      reuse=reuse))
     frames = {}
     for background, label in zip(BACKGROUNDS, LABELS):
-        deck = write_deck(work, "model_frames", {"ibg": label}, f1_node)
+        deck = write_deck(work, "model_frames", {"ibg": label}, extracted)
         frames[label] = frame_results(ngspice(work, deck, "model_frames.txt", f"model_frames_{label}.txt", reuse))
-    _, windows, delays = frames["10n"]
-    weights = window_weights(windows, delays, tables["split"][1], tables["i_tail"][1],
-                             tables["c_p"], tables["c_n"], timing)
+    _, _, delays, dump = frames["10n"]
+    # every window weight is taken against the tail current at 10 nA, which the model uses throughout
+    weights = [window_weights(frames[label][1], frames[label][2], tables["i_tail"][1],
+                              tables["c_p"], tables["c_n"], timing) for k, label in enumerate(LABELS)]
+    for k, name in enumerate(("w_plus", "w_minus", "tail_level_gain", "tail_level")):
+        tables[name] = [weights[b][k] for b in range(3)]
+    tables["dump"] = dump
     params = os.path.join(work, "model_params.txt")
-    write_parameters(params, corner, tables, chain, delays, weights)
+    write_parameters(params, corner, tables, chain, delays)
     if options.params_only:
         shutil.copyfile(params, options.params_only)
         return
@@ -394,8 +415,9 @@ def main():
     print(f"drain_gain_per_v = {tables['drain_gain'][1]:.4f}")
     print(f"follower_gain = {chain['follower_gain']:.5f}")
     print(f"chain_gain = {chain['chain_gain']:.5f}")
-    for name, value in zip(("window_p_plus", "window_n_plus", "window_p_minus", "window_n_minus"), weights):
-        print(f"{name} = {value:.6f}")
+    for name in ("w_plus", "w_minus"):
+        print(f"window_{name[2:]} = {tables[name][1]:.6f}")
+    print(f"c_drain_ff = {tables['c_drain'] * 1e15:.4f}")
     for name, value in zip(("delay_p_on_ns", "delay_p_off_ns", "delay_n_on_ns", "delay_n_off_ns"), delays):
         print(f"{name} = {value * 1e9:.4f}")
 
@@ -409,7 +431,7 @@ def main():
 
     errors, ratios = [], []
     for background, label in zip(BACKGROUNDS, LABELS):
-        transistor, _, _ = frames[label]
+        transistor = frames[label][0]
         model = run_model(work, vvp, params, background, 10e3, 0.0)
         for frame in LASER_FRAMES:
             error = abs(model[frame] - transistor[frame]) / abs(transistor[frame]) * 100

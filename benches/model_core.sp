@@ -191,16 +191,23 @@ end
 
 * integrating capacitors, from the current of the holding sources
 alter ipd dc = 10n
-alter vop acmag = 1
-ac lin 1 20k 20k
-let y = imag(-i(vop))
-echo integrator p $&y >> model_core.txt
-alter vop acmag = 0
-alter von acmag = 1
-ac lin 1 20k 20k
-let y = imag(-i(von))
-echo integrator n $&y >> model_core.txt
-alter von acmag = 0
+* and the pull of each integrator on the log nodes through the pair's drains, in mpy+
+foreach source vop von
+  alter $source acmag = 1
+  ac lin 1 20k 20k
+  let z = vector(9)
+  let z[0] = imag(-i($source))
+  let z[1] = real(v(pd))
+  let z[2] = imag(v(pd))
+  let z[3] = real(v(xcore.sub))
+  let z[4] = imag(v(xcore.sub))
+  let z[5] = real(v(xcore.vbl))
+  let z[6] = imag(v(xcore.vbl))
+  let z[7] = real(v(xcore.vls))
+  let z[8] = imag(v(xcore.vls))
+  echo integrator $source $&z >> model_core.txt
+  alter $source acmag = 0
+end
 
 echo done >> model_core.txt
 .endc

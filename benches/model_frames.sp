@@ -40,7 +40,7 @@ cw_out_n out_n 0 4f
 
 * the channel bench's solver settings
 .option reltol=1e-3 klu method=gear
-.save v(out_p) v(out_n) v(mpb) v(mnb) v(gpb) v(iq) v(xcore.f2) v(xcore.xlpf_vnd)
+.save v(out_p) v(out_n) v(mpb) v(mnb) v(gpb) v(iq) v(xcore.f2) v(xcore.xlpf_vnd) v(xcore.xint_dump)
 .tran 2u {tframe + nframes*framelen + 5u}
 
 .control
@@ -112,6 +112,11 @@ let settle = vector(2)
 let settle[0] = vq_end - vq_start
 let settle[1] = filter_start - diode_start
 echo settle $&settle >> model_frames.txt
+
+* dump node in the gap between the phases
+let tgap = ta + 2*period + (mpy_p_end + mpy_n_at)/2
+meas tran dump_gap find v(xcore.xint_dump) at=$&tgap
+echo dump $&dump_gap >> model_frames.txt
 
 * driver delays in frame 3, period 2, from the bench's edge to the switch gate at half supply
 let t0 = tframe + 3*framelen + 2*period

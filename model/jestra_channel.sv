@@ -17,7 +17,9 @@ module jestra_channel (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real CHARGE = 1.602176634e-19;
     localparam real PSEUDO_RATIO = 6.5;     // W/L of each pseudo-resistor over M_q
-    localparam real STEP = 100e-9;          // longest integration step, s
+    localparam real FIRST_STEP = 20e-9;     // step after an input changes, s
+    localparam real LONGEST_STEP = 1e-6;    // steps grow by half each to this, s
+    localparam real TICK = 1e-6;            // the state is brought up to date at least this often
     localparam real FLOOR = 1e-18;          // least current of a diode, A
 
     // parameters, from the file
@@ -25,7 +27,7 @@ module jestra_channel (
     real iq, imin, i_tail, pair_ratio;
     real c_f1, c_f2, c_p, c_n;
     real d_p_on, d_p_off, d_n_on, d_n_off;
-    real w_p_plus, w_n_plus, w_p_minus, w_n_minus;
+    real c_drain, dump;
     real chain_gain;
     real balance_segment [0:7];
     real balance_bit [0:4];
@@ -39,7 +41,11 @@ module jestra_channel (
     localparam int N_LIFT = 5;
     localparam int N_PAIR = 6;
     localparam int DRAIN_GAIN = 7;    // pair's d ln(I_a / I_b) / d(V_da - V_db), 1/V
-    localparam int CAP = 8;           // capacitance matrix of pd, sub, vbl and vls, row by row
+    localparam int W_PLUS = 8;        // charge of each window over its nominal, I_tail T
+    localparam int W_MINUS = 9;
+    localparam int TAIL_LEVEL_GAIN = 10;  // the tail's relative change with the integrators' level, 1/V
+    localparam int TAIL_LEVEL = 11;   // the level at which the weights hold, V
+    localparam int CAP = 12;          // capacitance matrix of pd, sub, vbl and vls, row by row
     localparam int TABLES = CAP + 16;
     real background [0:2];
     real by_background [0:TABLES-1][0:2];
@@ -49,6 +55,7 @@ module jestra_channel (
     real i_log, i_bl, i_lift;
     real i_a, i_b;
     real out_p, out_n, latch_in;
+    real drain_a, drain_b;
     real dac_v [0:255];
     real offset_v;
 
@@ -90,11 +97,9 @@ module jestra_channel (
                 else if (name == "d_p_off") d_p_off = v0;
                 else if (name == "d_n_on") d_n_on = v0;
                 else if (name == "d_n_off") d_n_off = v0;
-                else if (name == "w_p_plus") w_p_plus = v0;
-                else if (name == "w_n_plus") w_n_plus = v0;
-                else if (name == "w_p_minus") w_p_minus = v0;
-                else if (name == "w_n_minus") w_n_minus = v0;
                 else if (name == "chain_gain") chain_gain = v0;
+                else if (name == "c_drain") c_drain = v0;
+                else if (name == "dump") dump = v0;
                 else if (name == "balance_0") balance_segment[0] = v0;
                 else if (name == "balance_32") balance_segment[1] = v0;
                 else if (name == "balance_64") balance_segment[2] = v0;
@@ -119,6 +124,10 @@ module jestra_channel (
                 else if (name == "n_lift") set_table(N_LIFT, v0, v1, v2);
                 else if (name == "n_pair") set_table(N_PAIR, v0, v1, v2);
                 else if (name == "drain_gain") set_table(DRAIN_GAIN, v0, v1, v2);
+                else if (name == "w_plus") set_table(W_PLUS, v0, v1, v2);
+                else if (name == "w_minus") set_table(W_MINUS, v0, v1, v2);
+                else if (name == "tail_level_gain") set_table(TAIL_LEVEL_GAIN, v0, v1, v2);
+                else if (name == "tail_level") set_table(TAIL_LEVEL, v0, v1, v2);
                 else if (name == "c_pd_pd") set_table(CAP + 0, v0, v1, v2);
                 else if (name == "c_pd_sub") set_table(CAP + 1, v0, v1, v2);
                 else if (name == "c_pd_vbl") set_table(CAP + 2, v0, v1, v2);
@@ -142,7 +151,7 @@ module jestra_channel (
         $fclose(fd);
         if (vdd <= 0.0 || kelvin <= 0.0 || i_tail <= 0.0 || c_p <= 0.0 || c_n <= 0.0 || chain_gain <= 0.0)
             $fatal(1, "jestra_channel: %s lacks a supply, temperature, tail, capacitor or chain gain", path);
-        if (c_f1 <= 0.0 || c_f2 <= 0.0 || iq <= 0.0 || imin <= 0.0 || pair_ratio <= 0.0)
+        if (c_f1 <= 0.0 || c_f2 <= 0.0 || iq <= 0.0 || imin <= 0.0 || pair_ratio <= 0.0 || dump <= 0.0)
             $fatal(1, "jestra_channel: %s lacks a filter or bias parameter", path);
         for (int k = 0; k < 3; k++)
             if (background[k] <= 0.0 || by_background[CAP][k] <= 0.0 || by_background[CAP + 5][k] <= 0.0
@@ -214,6 +223,8 @@ module jestra_channel (
         if (i_log < FLOOR) i_log = FLOOR;
         i_bl = at_background(SHARE) * i_avg + imin;
         i_lift = i_log + i_bl;
+        drain_a = dump;
+        drain_b = dump;
         started = 1;
     endtask
 
@@ -221,7 +232,7 @@ module jestra_channel (
     // currents into each node and K the diodes' conductances, then the currents follow dV
     task automatic integrate(input real h);
         real a, g, sink, npd, n, nl, np;
-        real x, g_pseudo, ratio, pivot, factor;
+        real x, g_pseudo, ratio, tail, pivot, factor, drain_now_a, drain_now_b;
         real m [0:3][0:4];
         real dv [0:3];
 
@@ -263,6 +274,23 @@ module jestra_channel (
         m[1][4] = a * i_in - sink * i_avg + imin - i_log;
         m[2][4] = g * i_avg + imin - i_bl;
         m[3][4] = i_log + i_bl - i_lift;
+
+        // the pair's drains follow the steering (dump in the gaps) and pull on sub and vbl through
+        // their gate-drain capacitance
+        if (window_p_held) begin
+            drain_now_a = out_n;
+            drain_now_b = out_p;
+        end else if (window_n_held) begin
+            drain_now_a = out_p;
+            drain_now_b = out_n;
+        end else begin
+            drain_now_a = dump;
+            drain_now_b = dump;
+        end
+        m[1][4] += c_drain * (drain_now_a - drain_a) / h;
+        m[2][4] += c_drain * (drain_now_b - drain_b) / h;
+        drain_a = drain_now_a;
+        drain_b = drain_now_b;
         for (int c = 0; c < 4; c++) begin
             pivot = m[c][c];
             for (int k = c; k < 5; k++)
@@ -292,23 +320,26 @@ module jestra_channel (
             ratio *= $exp(at_background(DRAIN_GAIN) * (out_n - out_p));
         else if (window_n_held)
             ratio *= $exp(at_background(DRAIN_GAIN) * (out_p - out_n));
-        i_a = i_tail * ratio / (1.0 + ratio);
-        i_b = i_tail / (1.0 + ratio);
+        tail = i_tail * (1.0 + at_background(TAIL_LEVEL_GAIN) * (0.5 * (out_p + out_n) - at_background(TAIL_LEVEL)));
+        i_a = tail * ratio / (1.0 + ratio);
+        i_b = tail / (1.0 + ratio);
 
         // steering onto C3 (out_p) and C2 (out_n), with each window's charge weight
         if (reset_held) begin
             out_p = vdd;
             out_n = vdd;
         end else if (window_p_held) begin
-            out_p -= h * w_p_plus * i_b / c_p;
-            out_n -= h * w_n_plus * i_a / c_n;
+            out_p -= h * at_background(W_PLUS) * i_b / c_p;
+            out_n -= h * at_background(W_PLUS) * i_a / c_n;
         end else if (window_n_held) begin
-            out_p -= h * w_p_minus * i_a / c_p;
-            out_n -= h * w_n_minus * i_b / c_n;
+            out_p -= h * at_background(W_MINUS) * i_a / c_p;
+            out_n -= h * at_background(W_MINUS) * i_b / c_n;
         end
         if (out_p < 0.0) out_p = 0.0;
         if (out_n < 0.0) out_n = 0.0;
     endtask
+
+    real step = FIRST_STEP;
 
     task automatic advance();
         real t_now, h;
@@ -320,11 +351,18 @@ module jestra_channel (
         if (!started)
             settle();
         while (t_now - t_last > 1e-15) begin
-            h = (t_now - t_last < STEP) ? t_now - t_last : STEP;
+            h = (t_now - t_last < step) ? t_now - t_last : step;
             integrate(h);
             t_last += h;
+            step = (1.5 * step < LONGEST_STEP) ? 1.5 * step : LONGEST_STEP;
         end
         latch_in = chain_gain * (out_p - out_n) + offset_v + dac_v[trim];
+    endtask
+
+    // an input change ends a step and starts short ones
+    task automatic restart();
+        advance();
+        step = FIRST_STEP;
     endtask
 
     // steering windows after the drivers' delays
@@ -333,13 +371,12 @@ module jestra_channel (
     always @(posedge mpy_n) window_n <= #(d_n_on * 1e9) 1'b1;
     always @(negedge mpy_n) window_n <= #(d_n_off * 1e9) 1'b0;
 
-    // every input change ends a step
-    always #(STEP * 1e9) advance();
-    always @(ipd) begin advance(); ipd_held = ipd; end
-    always @(window_p) begin advance(); window_p_held = window_p; end
-    always @(window_n) begin advance(); window_n_held = window_n; end
-    always @(int_rst) begin advance(); reset_held = int_rst; end
-    always @(preset) begin advance(); preset_held = preset; end
+    always #(TICK * 1e9) advance();
+    always @(ipd) begin restart(); ipd_held = ipd; end
+    always @(window_p) begin restart(); window_p_held = window_p; end
+    always @(window_n) begin restart(); window_n_held = window_n; end
+    always @(int_rst) begin restart(); reset_held = int_rst; end
+    always @(preset) begin restart(); preset_held = preset; end
     always @(trim) advance();
 
     // latch, strobed on the rising edge
