@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel cases crossings flow test clean
+.PHONY: all rtl layout check channel cases crossings flow model-params test clean
 
 all: rtl
 
