@@ -24,11 +24,11 @@ AC_HZ = 20e3
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 # frames 0 to 2 preset, 3 background, 4 and 5 with the laser, in both the transistor run and the
-# model; the model goes on to frame 9 for the 20 kHz comparison
+# model; the model goes on to frame 7 for the 20 kHz comparison
 BACKGROUND_FRAMES = (3,)
 LASER_FRAMES = (4, 5)
-MODEL_FRAMES = 10
-PHASES_20K = (0.0, 6.25e-6, 12.5e-6, 18.75e-6)
+MODEL_FRAMES = 8
+PHASES_20K = (0.0, 12.5e-6)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
