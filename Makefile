@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel cases crossings flow model-params test clean
+.PHONY: all rtl layout check channel cases crossings flow model-params sweeps test clean
 
 all: rtl
 
@@ -51,6 +51,15 @@ crossings: rtl layout
 # the controller through the stock OpenROAD flow for sky130hd, with its route and slack figures
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
+
+# records too long for CI, on the model at typical (model/params_tt.txt): frame signal against SBR,
+# response against modulation frequency, the calibration sequence and the trim DAC's steps, with
+# the datasheet's curves
+PLOT_PYTHON ?= $(PYTHON)
+sweeps: rtl
+	rm -rf build/model_sweeps
+	$(PYTHON) benches/model_sweeps.py calibration trim sbr frequency
+	$(PLOT_PYTHON) doc/plot_model.py build/model_sweeps doc
 
 # the model's parameters at typical, from the model bench, for the logic bench (committed)
 model-params: rtl layout

@@ -24,8 +24,8 @@ vlight light 0 pulse(0 {vdd} {tframe} 20n 20n {period/2 - 20n} {period})
 vcode vcode 0 dc 128
 
 * start-up aid of the bench: the pseudo-resistors' gate bias vq charges from 20 pA and would still be
-* rising through the frames, so 1 pC is put onto it during the ramp; its diode takes the excess
-ikick 0 iq pulse(0 10n 20u 1u 1u 100u 1)
+* rising through the frames, so 3 pC are put onto it during the ramp; its diode takes the excess
+ikick 0 iq pulse(0 30n 20u 1u 1u 100u 1)
 
 * front end to preamplifier, as in the channel
 xdrv vdd 0 mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0

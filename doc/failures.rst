@@ -135,3 +135,23 @@ Unequal integrating capacitors
 
 Settling loss on the drawn core
    The first floorplan put 11.9 fF on ``sub`` and 20.7 fF on the source of the sub sinks' cascode, and the front end lost 21% of the signal to settling at 1 nA. The log pair now sits under the copier's ``sub`` output, the floor mirror beside the copier and the filter's cascodes under it, which brought ``sub`` to 6.3 fF and the loss to 16.3 to 16.7% (CI run at revision 4ca0fc8), still above the 15% of the budget. Each femtofarad on ``sub`` costs about 0.8%, on the cascode's source 0.25% and on ``pd`` 0.2%. A larger or smaller baseline capacitor makes it worse (17.4% at 5.5 um, 18.2% at 7.0 um). The row stays open after these attempts.
+
+Real-number model
+-----------------
+
+The figures below come from the ``model`` bench at tt unless another corner is named: the worst of the two -16 dB frames at 1 nA, model against transistors.
+
+Pole on ``pd`` alone
+   With the copier's pole as the only dynamics the model read 17% high at 1 nA and within 4% at 10 nA. The pair's gates and the lift node move together: when the laser steps, ``vls`` rises with ``sub`` and ``vbl`` lags it through its 80 fF, which is the phase advance that the baseline capacitor is there for. The model now solves ``pd``, ``sub``, ``vbl`` and ``vls`` together with the capacitance matrix taken from small-signal injections on the extracted core, and each diode's conductance I / (n UT) follows its current. The matrix is not symmetric, because the copy into ``sub`` lags ``pd`` by about 0.9 us at 1 nA (an entry of -18 fF). This brought 1 nA to 13% and put the model's pair ratio within 1% of the transistors' through the laser period.
+
+Frame signal compressed by the pair's drains
+   At 10 nA the gates' voltages gave a 12% larger difference of the pair's currents than the integrators' charge showed, and the shortfall grew through the frame. The branch steered onto the lower capacitor has less drain voltage and loses current (about 0.37 per volt of the difference between the drains at tt). The model takes this from two operating points with the integrators 100 mV apart; 10 nA then agreed within 3%.
+
+Frames taken before the filter's bias had settled
+   The first transistor frames started from a supply ramp and ran the laser 2 ms later. The pseudo-resistors' gate bias ``vq`` charges from the 20 pA of M_q and was still rising by 0.18 V/ms, so the filter did not follow the laser's average, and at 10 nA the frames agreed with a model whose filter was frozen. Starting from the operating point did not converge (gmin and source stepping failed, and ngspice's transient start left the pair at one rail). The bench now puts 3 pC onto ``vq`` during the ramp, which its diode trims to the settled value, and fails when ``vq`` moves more than 1 mV over the background frame.
+
+Window charge against another background's tail
+   Each window's charge was first taken against the tail current at its own background, while the model uses the 10 nA tail throughout, so at 1 nA it integrated 2% too much. The weights are now taken against the current the model uses, per background, with the tail's fall as the integrators' level falls (about 11% per volt). At tt 1 nA the model reads 10.3% high, at ss_cold 9.6%, both at revision cafeaa5.
+
+Leaking steering switches at ff_hot
+   At ff_hot the model reads 12 to 24% high at every background. The integrators lose 94 mV over a preset frame with the steering off, about 190 pA each, through the minimum-length steering switches at 70 C. In a window the off switch of each branch joins the other integrator to the branch's drain, so the higher integrator feeds the lower one's branch, which shrinks the frame signal. The model has no switch leakage. The row stays open at ff_hot with these attempts.

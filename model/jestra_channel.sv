@@ -348,8 +348,11 @@ module jestra_channel (
             t_last = t_now;
             return;
         end
-        if (!started)
+        // the input may have been set before this module first waited on it
+        if (!started) begin
+            ipd_held = ipd;
             settle();
+        end
         while (t_now - t_last > 1e-15) begin
             h = (t_now - t_last < step) ? t_now - t_last : step;
             integrate(h);
