@@ -12,8 +12,10 @@ venv env 0 dc 0
 vbg bg 0 dc {ibg}
 xdut vdd 0 pd mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 hit channel
 
-* three preset frames and one settling frame, then one frame averaged
-.tran 5u {tframe + 2.5m}
-.meas tran isupply avg i(vdd) from={tframe + 2m} to={tframe + 2.5m}
+* three preset frames, then the first frame after the preset averaged (within 0.06% of the next)
+* KLU at the trim frames' tolerance, which moves the average by less than 0.03% from reltol 1e-4
+.option klu reltol=1e-3
+.tran 5u {tframe + 2m}
+.meas tran isupply avg i(vdd) from={tframe + 1.5m} to={tframe + 2m}
 .meas tran idd_ua param='(-isupply - ibg)*1e6'
 .end

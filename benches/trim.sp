@@ -186,8 +186,9 @@ stop when time gt $&tnow
 resume
 
 * every kind of carry at both ends of the range (the binary carries 1, 3, 7 and 15 and their
-* mirror images at the top), every segment carry, the middle, then c* and 128 for the offset
-let carries = vector(19)
+* mirror images at the top), every segment carry, the middle, then c* for the offset. The
+* balance of 128 is the upper end of the middle carry, and c* needs no step.
+let carries = vector(18)
 let carries[0] = 0
 let carries[1] = 1
 let carries[2] = 3
@@ -206,13 +207,12 @@ let carries[14] = 251
 let carries[15] = 253
 let carries[16] = 254
 let carries[17] = cstar
-let carries[18] = 128
-let lower = vector(19)
-let upper = vector(19)
-let steps = vector(19)
+let lower = vector(18)
+let upper = vector(18)
+let steps = vector(18)
 let per_code = 0.47m
 let k = 0
-while k < 19
+while k < 18
   alter vcode dc = carries[k]
   let guess = rest + (cstar - carries[k])*per_code
   alter vbase dc = guess
@@ -237,16 +237,18 @@ while k < 19
   resume
   let last = length(time) - 1
   let at_code = v(oa)[last] - v(ob)[last]
-  alter vcode dc = carries[k] + 1
-  let tnow = tnow + slot
-  delete all
-  stop when time gt $&tnow
-  resume
-  let last = length(time) - 1
-  let at_next = v(oa)[last] - v(ob)[last]
   let lower[k] = guess - at_code/gain
-  let upper[k] = guess - at_next/gain
-  let steps[k] = (at_next - at_code)/gain
+  if k < 17
+    alter vcode dc = carries[k] + 1
+    let tnow = tnow + slot
+    delete all
+    stop when time gt $&tnow
+    resume
+    let last = length(time) - 1
+    let at_next = v(oa)[last] - v(ob)[last]
+    let upper[k] = guess - at_next/gain
+    let steps[k] = (at_next - at_code)/gain
+  end
   if k = 0
     if cstar gt 8
       let per_code = (lower[0] - rest)/cstar
@@ -261,7 +263,7 @@ let step_max_mv = vecmax(carry_steps)*1e3
 let step_min_mv = vecmin(carry_steps)*1e3
 let step_middle_mv = steps[8]*1e3
 let span_mv = (lower[0] - upper[16])*1e3
-let offset_mv = residual_signed_mv + (lower[18] - lower[17])*1e3
+let offset_mv = residual_signed_mv + (upper[8] - lower[17])*1e3
 let offset_per_range = offset_mv/span_mv
 print cstar residual_mv residual_signed_mv offset_mv span_mv offset_per_range step_max_mv step_min_mv step_middle_mv
 .endc

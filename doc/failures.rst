@@ -115,6 +115,21 @@ False hit as the strobe falls
 
    The hold gates are now open only in a window that starts with the rising ``ck`` and ends when ``shut``, ``ck`` delayed through 350 kohm, 150 fF and two inverters, rises 30 to 47 ns later. The StrongARM resolves within 3 ns, and the gates close about 950 ns before the strobe falls, so neither the precharge, the integrator reset nor a numerical flip at the fall can reach ``hit``. Sample 18 then ends 0.13 mV after trim, and the ``strobe`` bench counts no change of ``hit`` after a strobe at any corner.
 
+Supply bench solvers
+   The supply bench ran trapezoidal integration at reltol 1e-4 without KLU, about 95 s a run. At tt, KLU alone saved 10 to 16% of that and moved the supply current by 0.12% at 100 nA. Gear with KLU at reltol 1e-4 took 27% more time points than the reference, a 10 us step limit with KLU saved 5%, and Gear with KLU at reltol 1e-3 took 42 s against 33 s for trapezoidal integration with KLU at the same tolerance. None of these is used. The bench now runs trapezoidal integration with KLU at reltol 1e-3 and averages the first frame after the preset, in about 28 s a run.
+
+Trim readout at a looser tolerance
+   At reltol 1e-3 the readout took a quarter fewer time points, about 2.5 s of processor time a sample, but its steps moved by up to 0.020 mV against reltol 1e-4 (ff_hot sample 12, the carry at 254) and by 0.011 to 0.012 mV at tt sample 12, ss_cold sample 12 and ff_hot sample 17. At reltol 3e-4 they moved by up to 0.024 mV (ff_hot sample 17, the carry at 63). The readout stays at reltol 1e-4.
+
+Shorter readout slots
+   Slots of 12 us in place of 20 us saved 7% of the readout's time points, but the step of the carry at 0 moved by 0.027 mV at tt sample 17, because the preamplifier had not settled. A slot takes 13 to 23 time points after a change of code and mostly 5 to 7 after a change of the fixture, three quarters of them in its first 10 us. The slots stay at 20 us.
+
+Three readings a carry
+   Reading the next code at the Newton point, without a reading of the code itself there, saved 8% of the readout's time points, but the step of the carry at 63 moved by 0.022 mV at tt sample 17. Every carry with a step keeps its four readings.
+
+Laser pulse from the first trial frame
+   The laser's envelope is zero before the first laser trial, so a laser pulse that starts there removes the laser's edges from eleven frames and saved 6 to 7% of the frames' time points. At ff_hot sample 12 the search then ended at 136 in place of 128, although every frame-end difference agreed within 6 uV. At the strobe that decides bit 3, oa stood 24 mV above ob, and a time step of 2.9 ns that ended 36 ns after the strobe, while the hold gates close, left ``hit`` at 0.83 V between the rails. It stayed there until the next strobe and was read as 0. Every laser trial then tripped, so the residual read 0.10 mV, while the balance of code 136 lay 3.4 mV below the frame-end difference. The laser pulse still runs from the first frame.
+
 Drawn core
 ----------
 
