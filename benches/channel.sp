@@ -3,7 +3,8 @@ jestra channel: start-up, calibration, background, -16 dB and -20 dB frames
 .include ctrl.inc
 .include photodiode.inc
 
-* mode 0 is the normal run: ten background frames after calibration, five at -16 dB, five at -20 dB.
+* mode 0 is the normal run: ten background frames after calibration (two at 10 nA), five at -16 dB,
+* five at -20 dB.
 * The cases run seven frames after calibration. Mode 1 is a dark pixel (no background, a return of
 * 0.16 ibg from frame 14), 2 a laser of ten times the background from frame 14, 3 the background
 * doubling and 4 the background halving 25 us before the end of frame 13, within its last MPY-
@@ -12,10 +13,13 @@ jestra channel: start-up, calibration, background, -16 dB and -20 dB frames
 .param t162 = {tramp*1.62/vdd}
 .param t_rst = {t162 + 20u}
 .param ncal = {floor(ctrl_cal_done/ctrl_frame)}
-.param nbg = {mode == 0 ? 10 : (mode <= 2 ? 2 : 7)}
+* no_false holds ten background frames at 1 nA and 100 nA; at 10 nA, where no row reads them, the
+* normal run keeps two, which saves a fifth of that run
+.param tenfold = {ibg > 3n && ibg < 30n ? 0 : 1}
+.param nbg = {mode == 0 ? 2 + 8*tenfold : (mode <= 2 ? 2 : 7)}
 .param n16 = {mode == 0 ? 5 : (mode <= 2 ? 5 : 0)}
 .param n20 = {mode == 0 ? 5 : 0}
-.param nafter = {mode == 0 ? 20 : 7}
+.param nafter = {mode == 0 ? nbg + 10 : 7}
 .param nframes = {ncal + nafter}
 .param tf0 = {tframe0}
 .param te16 = {tf0 + (ncal + nbg)*framelen - 25u}
@@ -164,6 +168,8 @@ print background_mv background_low_mv tail_mv
 * waveforms of the integrators for the datasheet plot
 let tplot = tf0 + ncal*framelen
 echo "tframe_plot = $&tplot"
+let tlaser = tf0 + first16*framelen
+echo "tframe_laser = $&tlaser"
 wrdata integrators.txt v(xdut.out_p) v(xdut.out_n)
 .endc
 .end

@@ -23,10 +23,11 @@ DEPTH = 0.16
 AC_HZ = 20e3
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-# frames 0 to 2 preset, 3 background, 4 and 5 with the laser, in both the transistor run and the
-# model; the model goes on to frame 7 for the 20 kHz comparison
+# frames 0 to 2 preset, 3 background, 4 with the laser, in both the transistor run and the model;
+# the model goes on to frame 7 for the 20 kHz comparison
 BACKGROUND_FRAMES = (3,)
-LASER_FRAMES = (4, 5)
+LASER_FRAMES = (4,)
+GROSS_PCT = 100
 MODEL_FRAMES = 8
 PHASES_20K = (0.0, 12.5e-6)
 
@@ -389,19 +390,45 @@ def main():
                                      reuse=reuse))
     chain = chain_parameters(ngspice(work, write_deck(work, "model_chain", {}, extracted), "model_chain.txt",
                                      reuse=reuse))
-    frames = {}
-    for background, label in zip(BACKGROUNDS, LABELS):
+    vvp = os.path.join(work, "model_frames.vvp")
+    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "benches/model_frames.sv")]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_frames", "-o", vvp] + sources,
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError("iverilog failed:\n" + compile_run.stdout + compile_run.stderr)
+    params = os.path.join(work, "model_params.txt")
+
+    def parameters(labels):
+        """Window weights from the frames of these backgrounds, the first standing in for any other."""
+        _, _, delays, dump = frames[labels[0]]
+        # every window weight is taken against the tail current at 10 nA, which the model uses throughout
+        weights = {label: window_weights(frames[label][1], frames[label][2], tables["i_tail"][1],
+                                         tables["c_p"], tables["c_n"], timing) for label in labels}
+        for k, name in enumerate(("w_plus", "w_minus", "tail_level_gain", "tail_level")):
+            tables[name] = [weights.get(label, weights[labels[0]])[k] for label in LABELS]
+        tables["dump"] = dump
+        write_parameters(params, corner, tables, chain, delays)
+        return delays
+
+    def frames_at(label):
         deck = write_deck(work, "model_frames", {"ibg": label}, extracted)
         frames[label] = frame_results(ngspice(work, deck, "model_frames.txt", f"model_frames_{label}.txt", reuse))
-    _, _, delays, dump = frames["10n"]
-    # every window weight is taken against the tail current at 10 nA, which the model uses throughout
-    weights = [window_weights(frames[label][1], frames[label][2], tables["i_tail"][1],
-                              tables["c_p"], tables["c_n"], timing) for k, label in enumerate(LABELS)]
-    for k, name in enumerate(("w_plus", "w_minus", "tail_level_gain", "tail_level")):
-        tables[name] = [weights[b][k] for b in range(3)]
-    tables["dump"] = dump
-    params = os.path.join(work, "model_params.txt")
-    write_parameters(params, corner, tables, chain, delays)
+
+    # 10 nA first: a model that misses the transistors by more than GROSS_PCT there has failed, and
+    # the other backgrounds are not run
+    frames = {}
+    frames_at("10n")
+    parameters(["10n"])
+    model = run_model(work, vvp, params, BACKGROUNDS[1], 10e3, 0.0)
+    first = max(abs(model[k] - frames["10n"][0][k]) / abs(frames["10n"][0][k]) * 100 for k in LASER_FRAMES)
+    if first > GROSS_PCT and not options.params_only:
+        print(f"note: the model misses the transistors by {first:.1f}% at 10 nA, so 1 nA and 100 nA are not "
+              "run and the figure printed is that of 10 nA, a lower bound of the worst; ratio_20k is not measured")
+        print(f"error_pct = {first:.4f}")
+        return
+    frames_at("1n")
+    frames_at("100n")
+    delays = parameters(["10n", "1n", "100n"])
     if options.params_only:
         shutil.copyfile(params, options.params_only)
         return
@@ -420,14 +447,6 @@ def main():
     print(f"c_drain_ff = {tables['c_drain'] * 1e15:.4f}")
     for name, value in zip(("delay_p_on_ns", "delay_p_off_ns", "delay_n_on_ns", "delay_n_off_ns"), delays):
         print(f"{name} = {value * 1e9:.4f}")
-
-    # model
-    vvp = os.path.join(work, "model_frames.vvp")
-    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "benches/model_frames.sv")]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_frames", "-o", vvp] + sources,
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError("iverilog failed:\n" + compile_run.stdout + compile_run.stderr)
 
     errors, ratios = [], []
     for background, label in zip(BACKGROUNDS, LABELS):

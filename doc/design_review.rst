@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9 (T6 and T7 concern the real-number model, which is not built yet, and are entered with it). Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
+The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9. Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -98,10 +98,20 @@ The architecture was reviewed against the specification by reading and hand calc
      - The core is drawn and listed as one cell.
      - ``signoff/core.toml`` (drc, lvs, pex and one row on the core), the ``channel`` rows on the extracted core.
    * - T5
-     - The controller's timing was hard-wired into the channel bench. With frames 1 us off the bench's origin four strobes in a row and the first MPY- edge of each frame were lost while every reset came through.
+     - The controller's timing was hard-wired into the channel bench. With frames 1 us off the bench's origin four strobes in a row and the first MPY- edge of each frame were lost while every reset came through. A reset synchroniser of two clocks moves every frame by two cycles.
      - serious
-     - ``make`` reads the frame timing off the RTL into ``build/ctrl_timing.inc``, from which the channel bench, the bench-driven frame controls and the breakpoints take their times. The bench counts every strobe, reset and steering edge at the switch drivers.
-     - Rows ``frame_resets`` and ``frame_edges`` (max 0) of the ``channel`` bench; tests of ``benches/edges.py``.
+     - ``make`` reads the frame timing off the RTL into ``build/ctrl_timing.inc``, from which the channel bench, the bench-driven frame controls and the breakpoints take their times, the first strobe included (``ctrl_start``, now 2 with the synchroniser). The bench counts every strobe, reset and steering edge at the switch drivers.
+     - Rows ``frame_resets`` and ``frame_edges`` (max 0) of the ``channel`` bench; tests of ``benches/edges.py``. With the synchroniser the channel at tt and 1 nA (``signoff sim`` at revision 7b9c069) missed no reset and no edge and calibrated in 6.04 ms.
+   * - T6
+     - The model had no pole at ``sub`` and ``vbl``. With only the pole on ``pd`` it lost 11% at 1 nA where the transistors lost 25 to 28%, so it read about 21% high there while agreeing within 1% at 10 nA.
+     - serious
+     - The model solves ``pd``, ``sub``, ``vbl`` and ``vls`` together, with their capacitance matrix from small-signal injections on the extracted core and each diode's conductance following its current; the pair's drain pull, the window charges and the tail's fall with the integrators' level come from the transistors too. The agreement figure is the worst of 1, 10 and 100 nA.
+     - Row ``model_agreement`` of the ``model`` bench at every corner. It is not met: the model reads up to about 10% high at tt and ss_cold and 12 to 24% high at ff_hot, where the steering switches leak and the model has no leakage (failure notes, section Real-number model); listed in ``signoff/pending``.
+   * - T7
+     - A model fault in the drivers could not be caught. The two windows are exactly one 20 kHz period apart, so only a difference in their charge leaks, and a driver slip moves the ratio by nanoseconds' worth.
+     - serious
+     - The model integrates each window with the charge that the transistors put on the integrators in it, and the drivers' edge delays. The planted fault is a slip in the drivers' gap decode (``mpy_p`` on both inputs), which closes the dump switches in every MPY- window.
+     - Planted fault ``gap_decode`` (``tests/faults/gap_decode.patch``). It joins both integrators through the dump node, so the transistor frames lose their signal and ``model_agreement`` catches it; ``harmonic_20k`` stays near 0.03 under it, because the windows' total charges barely move. No planted fault moves ``harmonic_20k``; listed in ``signoff/pending`` (``fault_window_charge``).
    * - T8
      - CI had about 10% of headroom before the extracted core, with a trim sample near 3 CPU-minutes and a channel run near 5.
      - serious for CI

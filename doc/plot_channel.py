@@ -19,16 +19,16 @@ def load(folder):
     data = np.loadtxt(runs[0])
     log = (runs[0].parent / "run.log").read_text()
     start = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("tframe_plot")]
-    if len(data.shape) != 2 or data.shape[1] < 4 or not start:
-        raise SystemExit(f"{runs[0]} or its log lacks the waveforms or the frame start")
-    return data[:, 0], data[:, 1], data[:, 3], start[0]
+    laser = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("tframe_laser")]
+    if len(data.shape) != 2 or data.shape[1] < 4 or not start or not laser:
+        raise SystemExit(f"{runs[0]} or its log lacks the waveforms or the frame starts")
+    return data[:, 0], data[:, 1], data[:, 3], start[0], laser[0]
 
 
 def main(folder, output):
-    time, out_p, out_n, first = load(folder)
+    time, out_p, out_n, first, laser = load(folder)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, frame, title in ((axes[0], 0, "background"), (axes[1], 10, "-16 dB laser")):
-        begin = first + frame * FRAME
+    for axis, begin, title in ((axes[0], first, "background"), (axes[1], laser, "-16 dB laser")):
         chosen = (time >= begin) & (time <= begin + FRAME)
         axis.plot((time[chosen] - begin) * 1e6, out_p[chosen], label="out_p (C3)")
         axis.plot((time[chosen] - begin) * 1e6, out_n[chosen], label="out_n (C2)")
