@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel cases crossings test clean
+.PHONY: all rtl layout check channel cases crossings logic test clean
 
 all: rtl
 
@@ -47,6 +47,10 @@ crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml bias_start bias_loop lpf frontend strobe --corner $(CROSSINGS) --out build/crossings/blocks || status=$$?; \
 	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel || status=$$?; \
 	exit $$status
+
+# the controller around the real-number model, and its reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --out build/logic
 
 # tests of the benches' own measurement scripts
 check:

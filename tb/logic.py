@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+PARAMS = "model/params_tt.txt"
+
+SOURCES = {
+    "jestra_tb": ["tb/jestra_tb.sv", "rtl/jestra_ctrl.sv", "model/jestra_channel.sv"],
+    "jestra_reset_tb": ["tb/jestra_reset_tb.sv", "rtl/jestra_ctrl.sv"],
+}
+
+# offsets are forced onto the model's latch input, well past the 115 mV span of the dac
+CASES = [
+    ("10n_laser", ["+ibg=10e-9", "+depth=0.16"]),
+    ("10n_dark", ["+ibg=10e-9", "+depth=0"]),
+    ("1n_laser", ["+ibg=1e-9", "+depth=0.16"]),
+    ("1n_dark", ["+ibg=1e-9", "+depth=0"]),
+    ("100n_laser", ["+ibg=100e-9", "+depth=0.16"]),
+    ("100n_dark", ["+ibg=100e-9", "+depth=0"]),
+    ("offset_positive", ["+ibg=10e-9", "+depth=0", "+offset=0.2", "+calibration=below", "+laser_frames=2"]),
+    ("offset_negative", ["+ibg=10e-9", "+depth=0", "+offset=-0.2", "+calibration=above", "+laser_frames=2"]),
+    ("reset_search", ["+ibg=10e-9", "+depth=0.16", "+reset_frame=7"]),
+]
+
+RESET_STARTS = ["unknown", "high"]
+
+
+def run(command, log):
+    with open(log, "w") as out:
+        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT).returncode
+
+
+def figure(text, name):
+    values = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    return int(values[0]) if len(values) == 1 else None
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        sys.exit("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for path in [PARAMS] + [p for files in SOURCES.values() for p in files]:
+        if not Path(path).is_file():
+            sys.exit(f"missing {path}")
+
+    # compile from the sources in this folder, so a patched copy is what runs
+    for top, files in SOURCES.items():
+        log = folder / f"{top}.build.log"
+        if run(["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + files, log) != 0:
+            print(log.read_text(), end="")
+            sys.exit(f"compile of {top} failed")
+
+    errors = 0
+    failures = 0
+    for name, plusargs in CASES:
+        log = folder / f"{name}.log"
+        status = run(["vvp", "-n", str(folder / "jestra_tb.vvp"), f"+model_params={PARAMS}"] + plusargs, log)
+        text = log.read_text()
+        count = figure(text, "failures")
+        if status != 0 or count is None:
+            print(f"case {name}: run failed (exit {status}), see {log.name}")
+            print("\n".join(text.splitlines()[-10:]))
+            errors += 1
+            continue
+        failures += count
+        summary = [line for line in text.splitlines() if line.startswith(("calibration", "detected"))]
+        print(f"case {name}: {count} failures; " + "; ".join(summary))
+        for line in text.splitlines():
+            if line.startswith("FAIL") or line.startswith("further"):
+                print(f"  {name}: {line}")
+
+    unknown = 0
+    for start in RESET_STARTS:
+        log = folder / f"reset_{start}.log"
+        status = run(["vvp", "-n", str(folder / "jestra_reset_tb.vvp"), f"+start={start}"], log)
+        text = log.read_text()
+        count = figure(text, "unknown_after_reset")
+        if status != 0 or count is None:
+            print(f"reset test from {start}: run failed (exit {status}), see {log.name}")
+            errors += 1
+            continue
+        unknown += count
+        print(f"reset test from {start}: {count} unknown outputs")
+        for line in text.splitlines():
+            if line.startswith("unknown:"):
+                print(f"  {line}")
+
+    if errors:
+        sys.exit(f"{errors} runs failed")
+    print(f"failures = {failures}")
+    print(f"unknown_after_reset = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

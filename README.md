@@ -58,6 +58,7 @@ make check      # unit tests of the benches' measurement scripts
 make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the integrators over a frame
 make cases      # cases outside the specification's rows at typical: dark pixel, background steps, strong laser
 make crossings  # the block benches at the crossings of the ranges, and the channel at two of them
+make logic      # the controller's self-checking bench around the model, and its reset test in Icarus
 ```
 
 `make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Magic, Netgen and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs a Python with NumPy and Matplotlib (`make channel PYTHON=...` names it), and `doc/plot_core.py` Python with the klayout module.
