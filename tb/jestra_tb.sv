@@ -14,6 +14,7 @@ module jestra_tb;
     real   ibg = 10e-9;
     real   depth = 0.0;
     real   offset = 0.0;
+    real   forced_offset;
     string calibration = "normal";
     int    laser_frames = 6;
     int    reset_frame = 0;
@@ -249,13 +250,18 @@ module jestra_tb;
         if (calibration != "normal" && calibration != "below" && calibration != "above")
             $fatal(1, "+calibration must be normal, below or above");
         ipd = ibg;
-        $display("case: ibg %g A, depth %0.2f, offset %g V, calibration %s, reset in frame %0d",
+        $display("case: ibg %g A, depth %0.2f, offset %g dac spans, calibration %s, reset in frame %0d",
                  ibg, depth, offset, calibration, reset_frame);
 
-        // a fixed offset on the model, forced from the bench
-        if (offset != 0.0) force channel.extra_offset = offset;
+        // the model's own offset is forced, in units of the dac's span, after the model has read
+        // its parameters, because dac_v is built from the value that offset_v has at time 0
+        #10000;
+        if (offset != 0.0) begin
+            forced_offset = channel.offset_v + offset * (channel.dac_v[255] - channel.dac_v[0]);
+            force channel.offset_v = forced_offset;
+        end
 
-        #20234 rst_n = 1'b1;
+        #10234 rst_n = 1'b1;
 
         // a calibration cut by a short reset during the search, after an undisturbed one
         if (reset_frame > 0) begin

@@ -12,7 +12,7 @@ SOURCES = {
     "jestra_reset_tb": ["tb/jestra_reset_tb.sv", "rtl/jestra_ctrl.sv"],
 }
 
-# offsets are forced onto the model's latch input, well past the 115 mV span of the dac
+# an offset of one dac span puts the model's offset past the end of the range
 CASES = [
     ("10n_laser", ["+ibg=10e-9", "+depth=0.16"]),
     ("10n_dark", ["+ibg=10e-9", "+depth=0"]),
@@ -20,8 +20,8 @@ CASES = [
     ("1n_dark", ["+ibg=1e-9", "+depth=0"]),
     ("100n_laser", ["+ibg=100e-9", "+depth=0.16"]),
     ("100n_dark", ["+ibg=100e-9", "+depth=0"]),
-    ("offset_positive", ["+ibg=10e-9", "+depth=0", "+offset=0.2", "+calibration=below", "+laser_frames=2"]),
-    ("offset_negative", ["+ibg=10e-9", "+depth=0", "+offset=-0.2", "+calibration=above", "+laser_frames=2"]),
+    ("offset_positive", ["+ibg=10e-9", "+depth=0", "+offset=1", "+calibration=below", "+laser_frames=2"]),
+    ("offset_negative", ["+ibg=10e-9", "+depth=0", "+offset=-1", "+calibration=above", "+laser_frames=2"]),
     ("reset_search", ["+ibg=10e-9", "+depth=0.16", "+reset_frame=7"]),
 ]
 
