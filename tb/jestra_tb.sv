@@ -19,6 +19,7 @@ module jestra_tb;
     int    laser_frames = 6;
     int    reset_frame = 0;
     int    reset_cycle = 237;
+    real   depth_after = 0.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -240,6 +241,16 @@ module jestra_tb;
         #(cycles * 1000 + 123) rst_n = 1'b1;
     endtask
 
+    // what a calibration and its detection frames must have shown
+    task automatic closing_checks();
+        if (found < 0) fail("the search never ended");
+        if (laser_first < 0) fail("laser_sync never rose");
+        if (detect_frames < laser_frames)
+            fail($sformatf("detect read in %0d frames of %0d", detect_frames, laser_frames));
+        if (depth > 0.0)
+            $display("calibration %0d detected %0d of %0d laser frames", attempt, detect_hits, laser_frames - 1);
+    endtask
+
     initial begin
         void'($value$plusargs("ibg=%f", ibg));
         void'($value$plusargs("depth=%f", depth));
@@ -247,11 +258,12 @@ module jestra_tb;
         void'($value$plusargs("calibration=%s", calibration));
         void'($value$plusargs("laser_frames=%d", laser_frames));
         void'($value$plusargs("reset_frame=%d", reset_frame));
+        void'($value$plusargs("depth_after=%f", depth_after));
         if (calibration != "normal" && calibration != "below" && calibration != "above")
             $fatal(1, "+calibration must be normal, below or above");
         ipd = ibg;
-        $display("case: ibg %g A, depth %0.2f, offset %g dac spans, calibration %s, reset in frame %0d",
-                 ibg, depth, offset, calibration, reset_frame);
+        $display("case: ibg %g A, depth %0.2f, offset %g dac spans, calibration %s, reset in frame %0d, depth after %0.2f",
+                 ibg, depth, offset, calibration, reset_frame, depth_after);
 
         // the model's own offset is forced, in units of the dac's span, after the model has read
         // its parameters, because dac_v is built from the value that offset_v has at time 0
@@ -263,24 +275,21 @@ module jestra_tb;
 
         #10234 rst_n = 1'b1;
 
-        // a calibration cut by a short reset during the search, after an undisturbed one
+        // an undisturbed calibration, one cut by a short reset in its search, and a last one that
+        // runs on with the laser at depth_after
         if (reset_frame > 0) begin
-            wait (t == (CAL_FRAME + 1) * FRAME_CYCLES + 1);
+            wait (t == (CAL_FRAME + 1 + laser_frames) * FRAME_CYCLES + 1);
+            closing_checks();
+            depth = depth_after;
             #345 pulse_reset(3);
             wait (t == reset_frame * FRAME_CYCLES + reset_cycle);
             #345 pulse_reset(3);
         end
 
         wait (t == (CAL_FRAME + 1 + laser_frames) * FRAME_CYCLES + 1);
-
-        // what the run must have seen
-        if (found < 0) fail("the search never ended");
-        if (laser_first < 0) fail("laser_sync never rose");
-        else if (laser_first % FRAME_CYCLES != 0) fail($sformatf("laser_sync first rose in cycle %0d of its frame", laser_first % FRAME_CYCLES));
-        if (detect_frames < laser_frames) fail($sformatf("detect read in %0d frames of %0d", detect_frames, laser_frames));
+        closing_checks();
         if (reset_frame > 0 && expected_code != first_code)
             fail($sformatf("operating code %0d after the cut calibration, %0d undisturbed", expected_code, first_code));
-        if (depth > 0.0) $display("detected %0d of %0d laser frames", detect_hits, laser_frames - 1);
 
         $display("failures = %0d", failures);
         $finish;

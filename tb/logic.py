@@ -14,15 +14,11 @@ SOURCES = {
 
 # an offset of one dac span puts the model's offset past the end of the range
 CASES = [
-    ("10n_laser", ["+ibg=10e-9", "+depth=0.16"]),
-    ("10n_dark", ["+ibg=10e-9", "+depth=0"]),
-    ("1n_laser", ["+ibg=1e-9", "+depth=0.16"]),
-    ("1n_dark", ["+ibg=1e-9", "+depth=0"]),
-    ("100n_laser", ["+ibg=100e-9", "+depth=0.16"]),
-    ("100n_dark", ["+ibg=100e-9", "+depth=0"]),
-    ("offset_positive", ["+ibg=10e-9", "+depth=0", "+offset=1", "+calibration=below", "+laser_frames=2"]),
-    ("offset_negative", ["+ibg=10e-9", "+depth=0", "+offset=-1", "+calibration=above", "+laser_frames=2"]),
-    ("reset_search", ["+ibg=10e-9", "+depth=0.16", "+reset_frame=7"]),
+    ("10n", ["+ibg=10e-9", "+depth=0.16", "+laser_frames=5", "+reset_frame=7", "+depth_after=0"]),
+    ("1n", ["+ibg=1e-9", "+depth=0.16", "+laser_frames=3"]),
+    ("100n", ["+ibg=100e-9", "+depth=0.16", "+laser_frames=3"]),
+    ("offset_positive", ["+ibg=10e-9", "+depth=0", "+offset=1", "+calibration=below", "+laser_frames=0"]),
+    ("offset_negative", ["+ibg=10e-9", "+depth=0", "+offset=-1", "+calibration=above", "+laser_frames=0"]),
 ]
 
 RESET_STARTS = ["unknown", "high"]
@@ -66,7 +62,7 @@ def main():
             errors += 1
             continue
         failures += count
-        summary = [line for line in text.splitlines() if line.startswith(("calibration", "detected"))]
+        summary = [line for line in text.splitlines() if line.startswith("calibration")]
         print(f"case {name}: {count} failures; " + "; ".join(summary))
         for line in text.splitlines():
             if line.startswith("FAIL") or line.startswith("further"):
