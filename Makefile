@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel cases crossings logic test clean
+.PHONY: all rtl layout check channel cases crossings logic flow test clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ crossings: rtl layout
 # the controller around the real-number model, and its reset test
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --out build/logic
+
+# the controller through the stock OpenROAD flow for sky130hd, with its route and slack figures
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 # tests of the benches' own measurement scripts
 check:
