@@ -34,60 +34,81 @@ def figure(text, name):
     return int(values[0]) if len(values) == 1 else None
 
 
-def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        sys.exit("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    for path in [PARAMS] + [p for files in SOURCES.values() for p in files]:
-        if not Path(path).is_file():
-            sys.exit(f"missing {path}")
+# sources are read relative to the folder the run starts in, so that a patched copy is what runs
+def build(folder, top):
+    missing = [path for path in SOURCES[top] if not Path(path).is_file()]
+    if missing:
+        print(f"{top}: missing {', '.join(missing)}")
+        return None
+    log = folder / f"{top}.build.log"
+    if run(["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + SOURCES[top], log) != 0:
+        print(f"{top}: compile failed")
+        print(log.read_text(), end="")
+        return None
+    return folder / f"{top}.vvp"
 
-    # compile from the sources in this folder, so a patched copy is what runs
-    for top, files in SOURCES.items():
-        log = folder / f"{top}.build.log"
-        if run(["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")] + files, log) != 0:
-            print(log.read_text(), end="")
-            sys.exit(f"compile of {top} failed")
 
-    errors = 0
+def channel_cases(folder):
+    program = build(folder, "jestra_tb")
+    if program is None:
+        return None
+    if not Path(PARAMS).is_file():
+        print(f"jestra_tb: missing {PARAMS}")
+        return None
     failures = 0
     for name, plusargs in CASES:
         log = folder / f"{name}.log"
-        status = run(["vvp", "-n", str(folder / "jestra_tb.vvp"), f"+model_params={PARAMS}"] + plusargs, log)
+        status = run(["vvp", "-n", str(program), f"+model_params={PARAMS}"] + plusargs, log)
         text = log.read_text()
         count = figure(text, "failures")
         if status != 0 or count is None:
             print(f"case {name}: run failed (exit {status}), see {log.name}")
             print("\n".join(text.splitlines()[-10:]))
-            errors += 1
-            continue
+            return None
         failures += count
         summary = [line for line in text.splitlines() if line.startswith("calibration")]
         print(f"case {name}: {count} failures; " + "; ".join(summary))
         for line in text.splitlines():
             if line.startswith("FAIL") or line.startswith("further"):
                 print(f"  {name}: {line}")
+    return failures
 
+
+def reset_test(folder):
+    program = build(folder, "jestra_reset_tb")
+    if program is None:
+        return None
     unknown = 0
     for start in RESET_STARTS:
         log = folder / f"reset_{start}.log"
-        status = run(["vvp", "-n", str(folder / "jestra_reset_tb.vvp"), f"+start={start}"], log)
+        status = run(["vvp", "-n", str(program), f"+start={start}"], log)
         text = log.read_text()
         count = figure(text, "unknown_after_reset")
         if status != 0 or count is None:
             print(f"reset test from {start}: run failed (exit {status}), see {log.name}")
-            errors += 1
-            continue
+            return None
         unknown += count
         print(f"reset test from {start}: {count} unknown outputs")
         for line in text.splitlines():
             if line.startswith("unknown:"):
                 print(f"  {line}")
+    return unknown
 
-    if errors:
-        sys.exit(f"{errors} runs failed")
-    print(f"failures = {failures}")
-    print(f"unknown_after_reset = {unknown}")
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        sys.exit("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    failures = channel_cases(folder)
+    unknown = reset_test(folder)
+
+    # a figure is printed only when every run behind it finished
+    if failures is not None:
+        print(f"failures = {failures}")
+    if unknown is not None:
+        print(f"unknown_after_reset = {unknown}")
+    if failures is None or unknown is None:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
