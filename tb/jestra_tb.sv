@@ -102,13 +102,14 @@ module jestra_tb;
         if (clk) clocked <= 1'b1;
     end
 
-    // latch input and code at the strobe itself
+    // latch input and code at the strobe, read 100 ps after it so that the model has brought
+    // latch_in up to the strobe whatever the order of the processes in that time step
     real        strobe_latch_in;
     logic [7:0] strobe_trim;
 
     always @(posedge cmp_clk) begin
-        strobe_latch_in = channel.latch_in;
         strobe_trim = trim;
+        #0.1 strobe_latch_in = channel.latch_in;
     end
 
     // state of one calibration, cleared at each release

@@ -107,8 +107,10 @@ def main():
         print(f"failures = {failures}")
     if unknown is not None:
         print(f"unknown_after_reset = {unknown}")
-    if failures is None or unknown is None:
-        sys.exit(1)
+    if failures is None:
+        sys.exit("the channel bench did not finish, so failures is not given")
+    if unknown is None:
+        sys.exit("the reset test did not finish, so unknown_after_reset is not given")
 
 
 if __name__ == "__main__":
