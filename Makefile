@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel cases crossings logic flow test clean
+.PHONY: all rtl layout check channel cases crossings logic flow model-params test clean
 
 all: rtl
 
@@ -56,9 +56,15 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
+# the model's parameters at typical, from the model bench, for the logic bench (committed)
+model-params: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-params
+	(echo "# copied by make model-params"; cat build/model-params/spec/model/tt/model_params.txt) > model/params_tt.txt
+
 # tests of the benches' own measurement scripts
 check:
 	$(PYTHON) -m unittest discover -s tests
+	$(PYTHON) -m unittest discover -s flow
 
 # the whole sign-off of the drawn core and of the channel, then the list of open items
 test: rtl layout check
