@@ -58,6 +58,7 @@ make check      # unit tests of the benches' measurement scripts
 make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the integrators over a frame
 make cases      # cases outside the specification's rows at typical: dark pixel, background steps, strong laser
 make crossings  # the block benches at the crossings of the ranges, and the channel at two of them
+make logic      # the controller's self-checking bench around the model, and its reset test in Icarus
 make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for sky130hd into build/flow, with its route and slack figures
 ```
 
