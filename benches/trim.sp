@@ -42,9 +42,10 @@ bhn hn 0 v = v(vcm) - 0.5*(v(vbase) + v(vslope)*v(vcode) + v(voff))
 shp hp out_p fix 0 fixture
 shn hn out_n fix 0 fixture
 .model fixture sw vt={vdd/2} vh=0 ron=10 roff=1e16
-* bench plan: frames 0 to 2 preset, 3 to 10 search bits 7 to 0, 11 to 13 laser trials at c*.
-* The first search frame follows the preset at once, because bit 7 has tens of millivolts of margin.
-.param nframes = 14
+* bench plan: frame 0 preset, 1 to 8 search bits 7 to 0, 9 to 11 laser trials at c*. At 10 nA
+* the copy charges the filter within a tenth of a frame, so one preset frame does, and the first
+* search frame follows it at once, because bit 7 has tens of millivolts of margin.
+.param nframes = 12
 .param amax = {0.0022*ibg}
 .param slot = 20u
 .csparam slot = {slot}
@@ -69,16 +70,19 @@ shn hn out_n fix 0 fixture
 .control
 set noaskquit
 
-* the preset frames integrate nothing, so the steering starts with the first search frame, which
-* saves their switching edges
-let start = tframe + 3*framelen + mpy_p_at
+* the preset frame integrates nothing, so the steering starts with the first search frame, which
+* saves its switching edges; the preset ends with frame 0
+let start = tframe + framelen + mpy_p_at
 alter @vmpyp[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_p_width $&period ]
-let start = tframe + 3*framelen + mpy_n_at
+let start = tframe + framelen + mpy_n_at
 alter @vmpyn[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_n_width $&period ]
+let release = tframe + framelen
+let released = release + tedge
+alter @vpre[pwl] = [ 0 $&vsupply $&release $&vsupply $&released 0 ]
 
 * successive approximation, one frame a bit, then the laser trials. Each stop is set just before
 * the resume that needs it, and stops at the first step past its time, so none can be passed over.
-let first = 3
+let first = 1
 let lastbit = first + 7
 let lasttrial = nframes - 1
 let hits = vector(nframes)*0

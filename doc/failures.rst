@@ -130,6 +130,9 @@ Three readings a carry
 Laser pulse from the first trial frame
    The laser's envelope is zero before the first laser trial, so a laser pulse that starts there removes the laser's edges from eleven frames and saved 6 to 7% of the frames' time points. At ff_hot sample 12 the search then ended at 136 in place of 128, although every frame-end difference agreed within 6 uV. At the strobe that decides bit 3, oa stood 24 mV above ob, and a time step of 2.9 ns that ended 36 ns after the strobe, while the hold gates close, left ``hit`` at 0.83 V between the rails. It stayed there until the next strobe and was read as 0. Every laser trial then tripped, so the residual read 0.10 mV, while the balance of code 136 lay 3.4 mV below the frame-end difference. The laser pulse still runs from the first frame.
 
+One preset frame in the trim bench
+   To pay for the model, logic and flow benches, the trim bench's preset went from three frames to one, which at 10 nA is ten times what the filter needs to charge, and the search starts in frame 1. At tt on samples 1 to 6 this saved 11 s a sample (11.8 against 13.0 processor minutes for the six) and kept every c* and the steps within 0.006 mV; the untrimmed offset moved by up to 0.23 mV and the residual after trim by up to 0.23 mV (samples 4 and 6), because the filter's bias is still rising through the search. It is used; the whole CI run's trim rows are in the README.
+
 Drawn core
 ----------
 
