@@ -348,15 +348,16 @@ def write_parameters(path, corner, tables, chain, delays):
 
 
 def run_model(work, vvp, params, background, laser_hz, phase):
+    """Frame-end differences of the model at code 128, the laser starting with the first laser frame."""
     command = ["vvp", "-n", vvp, f"+model_params={params}", f"+background={background:.6e}",
-               f"+depth={DEPTH}", f"+laser_hz={laser_hz}", f"+phase={phase:.6e}",
+               f"+depth={DEPTH}", f"+laser_hz={laser_hz}", f"+phase={phase:.6e}", "+hold_trim",
                f"+first_laser={LASER_FRAMES[0]}", f"+frames={MODEL_FRAMES}"]
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     ends = {}
     for line in result.stdout.splitlines():
         fields = line.split()
-        if fields and fields[0] == "frame_end":
-            ends[int(fields[1])] = number(fields[2]) - number(fields[3])
+        if fields and fields[0] == "strobe":
+            ends[int(fields[1])] = number(fields[2])
     if result.returncode != 0 or len(ends) < MODEL_FRAMES or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model run failed at {background:g} A, {laser_hz:g} Hz:\n{result.stdout}{result.stderr}")
     return ends
@@ -390,9 +391,9 @@ def main():
                                      reuse=reuse))
     chain = chain_parameters(ngspice(work, write_deck(work, "model_chain", {}, extracted), "model_chain.txt",
                                      reuse=reuse))
-    vvp = os.path.join(work, "model_frames.vvp")
-    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "benches/model_frames.sv")]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_frames", "-o", vvp] + sources,
+    vvp = os.path.join(work, "model_channel.vvp")
+    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "benches/model_channel.sv")]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_channel", "-o", vvp] + sources,
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError("iverilog failed:\n" + compile_run.stdout + compile_run.stderr)

@@ -59,10 +59,12 @@ make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the
 make cases      # cases outside the specification's rows at typical: dark pixel, background steps, strong laser
 make crossings  # the block benches at the crossings of the ranges, and the channel at two of them
 make logic      # the controller's self-checking bench around the model, and its reset test in Icarus
+make sweeps     # records on the model at typical: signal against SBR, response against frequency, calibration, trim steps, and their curves
+make model-params  # the model's typical parameters, model/params_tt.txt, from the model bench at tt
 make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for sky130hd into build/flow, with its route and slack figures
 ```
 
-`make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Magic, Netgen and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs a Python with NumPy and Matplotlib (`make channel PYTHON=...` names it), and `doc/plot_core.py` Python with the klayout module.
+`make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU time and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs a Python with NumPy and Matplotlib (`make channel PYTHON=...` names it), as does `make sweeps` for its curves (`PLOT_PYTHON=...`), and `doc/plot_core.py` Python with the klayout module.
 
 ## Files
 
@@ -71,7 +73,10 @@ make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for 
 | `circuits/` | one hand-written SPICE subcircuit a block, `core.spice` and `channel.spice` above them |
 | `layout/core.tcl` | Magic script that draws the core; `netcap.py` prints the extracted wiring capacitance |
 | `rtl/jestra_ctrl.sv` | the controller |
-| `benches/` | ngspice testbenches, with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
+| `model/` | `jestra_channel.sv`, the real-number model of the channel, and `params_tt.txt`, its parameters at typical |
+| `tb/` | the controller's self-checking bench around the model, its reset test, and `logic.py`, which runs both |
+| `flow/` | the controller's OpenROAD-flow-scripts configuration, SDC, hooks and `run_flow.py` |
+| `benches/` | ngspice testbenches; `model.py` with `model_core.sp`, `model_chain.sp`, `model_frames.sp` and `model_channel.sv` is the model bench, and `model_sweeps.py` runs the model's records on the same harness; with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
 | `signoff/` | `jestra.toml` (the channel), `core.toml` (the drawn core), the project's copy of the locked limits, and `pending` |
 | `tests/` | unit tests of `edges.py` and `netcap.py`; `faults/` holds the planted faults, patches applied to a copy |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, the plot scripts and their pictures |
