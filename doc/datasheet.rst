@@ -38,7 +38,7 @@ Every digital input passes through kit inverters (``drivers``) before it reaches
 Controller
 ----------
 
-``jestra_ctrl`` runs at 1 MHz. One correlation period is 100 cycles and a frame is five periods.
+``jestra_ctrl`` runs at 1 MHz. One correlation period is 100 cycles and a frame is five periods. ``rst_n`` clears every register at once and is released through two flip-flops, so that a release near a clock edge cannot start some counters a cycle before the others; the strobe of frame 0 comes two cycles after the first rising clock edge that sees ``rst_n`` high.
 
 ============ ========================================================================
 Cycle        Event
@@ -70,10 +70,23 @@ cal_fail     out       c* was 255 or below thr; the code is then saturated (0, o
 laser_sync   out       10 kHz laser phase, low until the frame after cal_done
 ============ ========= ================================================================
 
+Calibration
+-----------
+
+Frames 0 to 2 hold the filter in preset, frame 3 lets it settle, and frames 4 to 11 try the trim code's bits from the top down, one a frame, with the laser off. At the strobe that ends a frame the latch says whether the code under trial already makes the comparator trip; a bit is kept when it does not. At cycle 10 of frame 12 the controller sets the operating code c* - thr and raises ``cal_done``, and ``laser_sync`` starts with frame 13.
+
+.. image:: calibration.png
+
+The sequence on the real-number model at 10 nA and typical parameters, with the laser at -16 dB from frame 13 (``make sweeps``, ``build/model_sweeps/calibration.csv``, drawn by ``doc/plot_model.py``). The search ends at c* = 129 and the channel runs at code 85; every laser frame trips.
+
+The trim DAC moves the comparator's balance in steps that are referred here to the integrators' difference. At typical the 255 steps lie between 0.36 mV and 0.48 mV; the smallest are the segment carries in the middle of the range (127 to 128 and 159 to 160), where 31 binary units give way to one segment of 32. They come from the chain's balance at the seven segment codes and the five binary bits, simulated on the schematic blocks by the model bench at tt, and added as the DAC adds its units (``make sweeps``, ``build/model_sweeps/trim_steps.csv``).
+
+.. image:: trim_steps.png
+
 Results
 -------
 
-The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone at revision 4ca0fc8, whose circuits, layout and benches this revision keeps. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics.
+The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone with an empty HOME at revision 61e622f. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics; "model" means the real-number model with its parameters from those netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +113,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Missed -20 dB frames (stretch)
      - 0
-     - 0, smallest signal 47.1 mV
+     - 0, smallest signal 49.6 mV
      - every corner
      - extracted core
    * - Calibration time from vdd at 1.62 V
@@ -140,7 +153,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Untrimmed offset over trim range, sigma
      - 0.25
-     - 0.050
+     - 0.073
      - ff_hot
      - extracted core
    * - Offset after trim
@@ -178,6 +191,36 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - 5.65%
      - tt, 20 seeds
      - schematic copier
+   * - 20 kHz light of the same amplitude over the 10 kHz output
+     - 0.05
+     - 0.035 (0.030 at tt, 0.024 at ss_cold)
+     - ff_hot
+     - model
+   * - Model against transistors, -16 dB frame signal, worst of 1, 10, 100 nA
+     - 10%
+     - 10.3%, 9.6%, 23.8%: missed, open
+     - tt, ss_cold, ff_hot
+     - model and extracted core
+   * - Failures of the controller's self-checking bench
+     - 0
+     - 0
+     - typical parameters
+     - RTL and model
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     - RTL
+   * - Router violations, controller
+     - 0
+     - 0
+     -
+     - OpenROAD flow
+   * - Worst setup and hold slack, slow and fast corners, 5% derate
+     - 0 ns
+     - 492.1 ns and 0.147 ns
+     - slow, fast
+     - OpenROAD flow
    * - Frame noise at the integrators (estimate from .noise)
      -
      - 2.39, 0.97 and 0.69 mV rms at 1, 10 and 100 nA
@@ -263,6 +306,79 @@ The core (copier, filter, log stage and integrator) is drawn as one cell ``core`
 - ``sub`` runs from the copier straight down onto M_log's gate and ``vbl`` beside the pair, both clear of the phases, which enter on the far side of the switches. Supplies run in rings of metal 1 and metal 2.
 
 The extracted wiring capacitance, from ``make test`` (``signoff extract`` of ``signoff/core.toml`` and ``layout/netcap.py``), is 6.30 fF on ``sub``, 15.86 fF on ``vbl``, 76.72 fF on ``f2`` and 7.36 fF on ``pd``. ``signoff run signoff/core.toml`` runs DRC, LVS and extraction of the core, the filter's corner through the extracted core at every corner, and the planted layout fault ``pair_drains`` (the pair's drain tracks crossed), which LVS catches.
+
+Real-number model
+-----------------
+
+``model/jestra_channel.sv`` is a real-number SystemVerilog model of the channel with the ports of ``channel`` (``pd`` as a photocurrent), run in Icarus under the controller itself. It reads its parameters at time 0 from the file named by ``+model_params``, integrates with backward-Euler steps of 20 ns after every input change, growing to 1 us, and makes the same decisions as the latch at each strobe. The model has no noise.
+
+============== ==========================================================================
+Block          Equations
+============== ==========================================================================
+copier         ``pd`` carries the input diode's current I_in = I_s exp((vdd - V_pd) / (n_pd UT));
+               each copy is a I_in
+log nodes      ``pd``, ``sub``, ``vbl`` and ``vls`` are solved together, C dV/dt = J(V), with the
+               capacitance matrix C and diodes I = I_s exp((V_g / n - V_s) / UT), so each
+               node's time constant follows C n UT / I; the matrix carries the copy's lag
+filter         the log of the copy through the ladder G-C0-G-C1, G = 6.5 Iq / UT, shorted in
+               preset; the sinks take s and g times the exponential of its output
+pair           I_a / I_b = (I_log / I_bl)^(n_log / n_pair), with I_a + I_b the tail current,
+               which falls with the integrators' level; the branch steered onto the lower
+               capacitor loses current as exp(k (V_da - V_db))
+integrators    C2 and C3 reset to vdd, discharged by their branch in MPY+ and MPY- with each
+               window's charge and the drivers' edge delays; the drains' steps pull on
+               ``sub`` and ``vbl`` through their gate-drain capacitance
+comparator     latch input = A (out_p - out_n) + offset + DAC(code), the DAC as seven
+               segments and five binary bits; ``hit`` is the sign at the strobe
+============== ==========================================================================
+
+The ``model`` bench takes every parameter at its corner from simulations of the drawn core as extracted and of the schematic blocks (``benches/model.py``): operating points with test currents into ``sub`` and ``vbl`` and the laser held on give the diodes' slopes, the copy's gain and the sinks' shares; injections at 20 kHz give the capacitance matrix; the chain's balance at the segment and bit codes gives the DAC; and a transistor run of preset, background and laser frames gives the drivers' delays and each window's charge. It then runs the model over the same frames at 1, 10 and 100 nA and prints the largest difference of the -16 dB frame's signal (``model.error_pct``), and the signal of 20 kHz light of the same amplitude over that of 10 kHz, at two phases (``model.ratio_20k``). ``make model-params`` writes ``model/params_tt.txt``, which the logic bench and the model's records use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model against transistors, worst of 1, 10, 100 nA
+     - 20 kHz over 10 kHz
+   * - tt
+     - 10.3% (1 nA; 3.8% at 10 nA, -2.8% at 100 nA)
+     - 0.030
+   * - ss_cold
+     - 9.6% (1 nA; 1.5% at 10 nA, -6.6% at 100 nA)
+     - 0.024
+   * - ff_hot
+     - 23.8% (1 nA; 17.8% at 10 nA, 11.5% at 100 nA)
+     - 0.035
+
+The figures come from the CI run at revision 61e622f. The model reads high at 1 nA at every corner, and 12 to 24% high at ff_hot at every background: at 70 C the minimum-length steering switches leak about 190 pA, the off switch of each branch joins the other integrator to it, and the model has no leakage. The agreement row stands open with its attempts (failure notes, section Real-number model).
+
+The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 1242864, ``benches/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA and -31 dB at 10 nA and 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
+
+.. image:: sbr.png
+
+Against the modulation frequency the correlation passes 10 kHz and its odd multiples, about a third at 30 kHz and a sixth at 50 kHz at 10 nA and 100 nA, and 2 kHz at a fifth, the rate at which a frame of five periods repeats. At 1 nA the front end's settling cuts 30 kHz to 12% and 50 kHz to 3%. Elsewhere the largest frame signal of eight frames stays under 9% of the 10 kHz signal (20 kHz: 2.7%, 1.9% and 1.9% at 1, 10 and 100 nA).
+
+.. image:: frequency.png
+
+Controller implementation
+-------------------------
+
+The logic bench (``tb/jestra_tb.sv``, run by ``tb/logic.py``) runs ``jestra_ctrl`` around the model with its typical parameters and checks the frame schedule, the search result against the model's balance within one step, the operating code, ``cal_fail`` at both ends of the DAC's range, ``laser_sync`` held low until ``cal_done`` and starting at a frame boundary, ``detect`` against the model's decision, and a reset in the middle of the search. The reset test (``tb/jestra_reset_tb.sv``) counts outputs that are unknown after ``rst_n`` is asserted and released. Both print their figures to the ``logic`` bench; the planted slip ``mpy_n_window`` (MPY- one cycle short) must fail the logic bench.
+
+``flow/run_flow.py`` takes the controller through OpenROAD-flow-scripts for sky130hd with both Liberty corners (ss_100C_1v60 and ff_n40C_1v95), a 5% derate early and late, and half the 1 us period as input and output delay.
+
+============================== =====================================================
+Figure                         Result
+============================== =====================================================
+Cells after synthesis          325 cells, 2,676 um2
+Placed and routed              435 cells (50 flip-flops), 3,181 um2, with 77 tap cells;
+                               die 83.8 um by 83.8 um at 40% utilisation
+Router violations              0
+Worst setup slack, 5% derate   492.1 ns (slow corner)
+Worst hold slack, 5% derate    0.147 ns (fast corner)
+============================== =====================================================
+
+The sizes come from the flow's run at revision 9318f19, with the same RTL; the violations and slacks from the CI run. The hold check that binds is the removal of ``cycle`` against the second synchroniser stage at the fast corner.
 
 Blocks
 ------

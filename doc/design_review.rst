@@ -51,7 +51,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - cal_fail never flagged a search that ended at the top code.
      - minor
      - cal_fail when c* is 255 or below thr.
-     - Controller RTL; the self-checking logic bench is not built yet and is listed as pending.
+     - Controller RTL; the ``logic`` bench forces the model's offset past both ends of the DAC's range and checks ``cal_fail`` and the clamped code (row ``logic_bench``).
    * - R9
      - On a 1 ms supply ramp vdd keeps rising 182 us after 1.62 V.
      - minor
@@ -66,7 +66,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - The detect row is held on the extracted core, but the only configuration is of kind models, so no run checks DRC, LVS or the extracted core. A 60 fF routing load on ``sub`` adds about 10 us to its time constant at 1 nA and would go unseen, as would a wrong connection.
      - serious
      - A configuration of kind analog for the drawn core, with DRC, LVS and extraction, and the channel bench on the extracted core at every corner.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending`` (``layout_core``, ``detect_extracted``).
+     - ``signoff/core.toml`` (drc, lvs and pex of the drawn core, with the planted layout fault ``pair_drains``), and every ``channel`` row on the extracted core at every corner.
    * - S2
      - With a weak-inversion preamplifier the DAC takes 0.70 of the tail at code 0, so the pair's gm halves and a 0.45 mV step becomes about 1 mV at the ends of the range, while a readout referred through one gain reports the middle step.
      - serious
@@ -76,7 +76,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - ``laser_sync`` toggling from reset would fire the laser during the search, trimming a return out as offset or setting cal_fail.
      - serious
      - The controller holds ``laser_sync`` low until cal_done and starts it at the next frame boundary. The channel bench drives its laser from ``laser_sync``.
-     - ``controller`` bench (``laser_before_cal`` = 0, laser rising at 6.526 ms after cal_done at 6.016 ms, ``signoff sim`` at tt at revision 532c6ee); CI does not run it, as no row reads it. The ``channel`` bench drives its laser from ``laser_sync``. The self-checking logic bench is not built yet and is listed in ``signoff/pending``.
+     - ``controller`` bench (``laser_before_cal`` = 0, laser rising at 6.526 ms after cal_done at 6.016 ms, ``signoff sim`` at tt at revision 532c6ee); CI does not run it, as no row reads it. The ``channel`` bench drives its laser from ``laser_sync``. The ``logic`` bench checks that ``laser_sync`` stays low until ``cal_done`` and first rises at a frame boundary (row ``logic_bench``).
    * - T1
      - The comparator changed its decision as the strobe fell. In trim sample 18 at tt the strobe of code 96 left ``outb`` at 1.12 V and ``outa`` at 0.70 V with ``hit`` set, and the search ended 9 codes off, 4.16 mV after trim. The review traced it to the small precharge devices of the inner nodes. The waveforms show ``ck`` still high at that step: a time step across the strobe's fall was rejected at the frames' reltol of 1e-3 and the retry restarted the StrongARM in its other state while the hold gates were open. Trapezoidal steps also rang on the strobe and let numerical kickback decide strobes near balance (tt samples 2 and 9, up to 1.6 mV after trim).
      - serious
@@ -116,7 +116,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - CI had about 10% of headroom before the extracted core, with a trim sample near 3 CPU-minutes and a channel run near 5.
      - serious for CI
      - KLU in the channel and trim benches, a 10 us step limit in the trim frames, steering off in the trim bench's preset frames and readout, no settling frame and three laser trials in the trim bench, and the cases outside the specification's rows moved to ``make cases``. One extracted channel run was timed at 6.8 processor minutes before the targets were fixed.
-     - The CI time and processor time in the README: the CI run at revision 4ca0fc8 took 23.7 minutes on 8 cores and 178.4 processor minutes. A channel run still takes 5.1 processor minutes alone against the 4 aimed at, and the total holds with 1% to spare; listed in ``signoff/pending`` (``cpu_per_run``).
+     - The CI time and processor time in the README: the CI run at revision 61e622f, with the model, logic and flow benches, took 29.1 minutes on 8 cores and 202.6 processor minutes, over the 180; listed in ``signoff/pending`` (``cpu_per_run``) with the attempts since.
    * - T9
      - The crossings of the ranges were misnamed, and fast and hot at low supply had no run.
      - minor

@@ -169,7 +169,7 @@ Frames taken before the filter's bias had settled
    The first transistor frames started from a supply ramp and ran the laser 2 ms later. The pseudo-resistors' gate bias ``vq`` charges from the 20 pA of M_q and was still rising by 0.18 V/ms, so the filter did not follow the laser's average, and at 10 nA the frames agreed with a model whose filter was frozen. Starting from the operating point did not converge (gmin and source stepping failed, and ngspice's transient start left the pair at one rail). The bench now puts 3 pC onto ``vq`` during the ramp, which its diode trims to the settled value, and fails when ``vq`` moves more than 1 mV over the background frame.
 
 Window charge against another background's tail
-   Each window's charge was first taken against the tail current at its own background, while the model uses the 10 nA tail throughout, so at 1 nA it integrated 2% too much. The weights are now taken against the current the model uses, per background, with the tail's fall as the integrators' level falls (about 11% per volt). At tt 1 nA the model reads 10.3% high, at ss_cold 9.6%, both at revision cafeaa5.
+   Each window's charge was first taken against the tail current at its own background, while the model uses the 10 nA tail throughout, so at 1 nA it integrated 2% too much. The weights are now taken against the current the model uses, per background, with the tail's fall as the integrators' level falls (about 11% per volt). In the CI run at revision 61e622f the model reads 10.3% high at tt and 9.6% at ss_cold, both at 1 nA.
 
 Leaking steering switches at ff_hot
    At ff_hot the model reads 12 to 24% high at every background. The integrators lose 94 mV over a preset frame with the steering off, about 190 pA each, through the minimum-length steering switches at 70 C. In a window the off switch of each branch joins the other integrator to the branch's drain, so the higher integrator feeds the lower one's branch, which shrinks the frame signal. The model has no switch leakage. The row stays open at ff_hot with these attempts.
