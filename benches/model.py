@@ -122,7 +122,7 @@ def invert(matrix):
         for r in range(size):
             if r != col:
                 factor = rows[r][col]
-                rows[r] = [value - factor * lead for value, lead in zip(rows[r], rows[col])]
+                rows[r] = [value - factor * pivot_row for value, pivot_row in zip(rows[r], rows[col])]
     return [row[size:] for row in rows]
 
 
