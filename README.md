@@ -54,7 +54,7 @@ All figures below come from one CI run (`.ci/run`, which calls `make test`) in a
 
 The settling loss misses its 15% by 1.4 to 1.7 points on the extracted core (13.0 to 13.4% on the schematic) and stands open in `signoff/pending` with its attempts. The model's agreement with the transistors misses its 10% at tt (10.3%, at 1 nA) and at ff_hot (23.8%), where the steering switches leak about 190 pA at 70 C and the model has no leakage; it stands open with its attempts, and so the planted fault `gap_decode` cannot be judged by signoff; run by hand at tt on a copy with its patch (`signoff sim` of the model bench at revision 61e622f), the model misses the faulty transistors by 3.4e5% at 10 nA. The project's own findings outside the specification's rows stand open too. Three of them come from runs outside CI, at revision 4ca0fc8 for the first two and 0650824 for the third, each on the extracted core, whose circuits this revision keeps: a dark pixel (a return of 0.16 nA with no background misses 5 of 5 frames at -42.9 mV; a return of 16 nA gives 71.2 mV, `make cases`), a background step after calibration (halving gives one false frame at 1 nA, +26.4 mV, and at 100 nA, +43.9 mV; doubling at 10 nA gives -30.0 mV, `make cases`), and the copier margin at the crossings of passives against transistors (90.3 mV and 96.8 mV at 100 nA, `make crossings`). A laser of ten times the background at 10 nA is detected in every frame (588 mV, `make cases`). The datasheet holds the crossings' table and the model's records (`make sweeps`).
 
-That CI run took 1743 s (29.1 minutes) on this machine's 8 cores and 202.6 processor minutes in all (12,060 s user and 97 s system, the simulators included), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel. Of that, the 60 trim samples took about 138 processor minutes (122, 151 and 139 s a sample at tt, ss_cold and ff_hot), the nine channel runs about 51, the model bench about 6 and its planted fault about 2, and the controller's flow about 3. The total is over its 180 processor minutes and stands open in `signoff/pending` (`cpu_per_run`). The machine is shared, and the same decks ran 10 to 20% slower in this run than at revision 4ca0fc8 (a trim sample at tt took 122 s against 103 s, though it now runs two frames fewer).
+That CI run took 1743 s (29.1 minutes) on this machine's 8 cores and 202.6 processor minutes in all (12,060 s user and 97 s system, the simulators included), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel. Of that, the 60 trim samples took about 138 processor minutes (122, 151 and 139 s a sample at tt, ss_cold and ff_hot), the nine channel runs about 51, the model bench about 6 and its planted fault about 2, and the controller's flow about 3. The total is over its 180 processor minutes and stands open in `signoff/pending` (`cpu_per_run`). The machine is shared, and the same decks ran 10 to 20% slower in this run than at revision 4ca0fc8 (a trim sample at tt took 122 s against 103 s, though it now runs two frames fewer). A second CI run at revision 218ff57, which differs from 61e622f only in documents, open items and one variable's name, gave every figure unchanged and took 2070 s and 245.5 processor minutes (a trim sample at tt 133 s, at ss_cold 177 s), so the load of the machine moves the total by a fifth.
 
 ## Commands
 
