@@ -21,6 +21,16 @@ def rows(folder, name):
         return list(csv.DictReader(f))
 
 
+def finish(figure, axis, xlabel, ylabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def sbr(folder, output):
     data = rows(folder, "sbr.csv")
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
@@ -33,13 +43,8 @@ def sbr(folder, output):
         if missed:
             axis.semilogy(*zip(*missed), "x", color=line.get_color())
     axis.axvline(-16, color="grey", linestyle=":")
-    axis.set_xlabel("SBR (dB)")
-    axis.set_ylabel("frame-end signal (mV)")
-    axis.set_title("smallest signal of five frames, x: a frame missed")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(pathlib.Path(output) / "sbr.png", dpi=90)
+    finish(figure, axis, "SBR (dB)", "frame-end signal (mV)", "smallest signal of five frames, x: a frame missed",
+           pathlib.Path(output) / "sbr.png")
 
 
 def frequency(folder, output):
@@ -49,13 +54,8 @@ def frequency(folder, output):
         chosen = [r for r in data if r["background"] == label]
         axis.loglog([float(r["frequency_hz"]) / 1e3 for r in chosen], [float(r["relative"]) for r in chosen],
                     marker="o", markersize=3, label=text)
-    axis.set_xlabel("modulation frequency (kHz)")
-    axis.set_ylabel("signal / signal at 10 kHz")
-    axis.set_title("largest frame signal of eight frames, -16 dB")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(pathlib.Path(output) / "frequency.png", dpi=90)
+    finish(figure, axis, "modulation frequency (kHz)", "signal / signal at 10 kHz",
+           "largest frame signal of eight frames, -16 dB", pathlib.Path(output) / "frequency.png")
 
 
 def calibration(folder, output):

@@ -57,6 +57,8 @@ module jestra_channel (
     real out_p, out_n, latch_in;
     real drain_a, drain_b;
     real dac_v [0:255];
+    // the chain's offset at the latch; the logic bench forces it after time 0 to move the
+    // balance past either end of the DAC, so keep the name
     real offset_v;
 
     bit  ready = 0;
