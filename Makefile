@@ -62,7 +62,7 @@ flow:
 PLOT_PYTHON ?= $(PYTHON)
 sweeps: rtl
 	rm -rf build/model_sweeps
-	$(PYTHON) benches/model_sweeps.py calibration trim sbr frequency
+	$(PYTHON) model/bench/model_sweeps.py calibration trim sbr frequency
 	$(PLOT_PYTHON) doc/plot_model.py build/model_sweeps doc
 
 # the model's parameters at typical, from the model bench, for the logic bench (committed)

@@ -332,7 +332,7 @@ comparator     latch input = A (out_p - out_n) + offset + DAC(code), the DAC as 
                segments and five binary bits; ``hit`` is the sign at the strobe
 ============== ==========================================================================
 
-The ``model`` bench takes every parameter at its corner from simulations of the drawn core as extracted and of the schematic blocks (``benches/model.py``): operating points with test currents into ``sub`` and ``vbl`` and the laser held on give the diodes' slopes, the copy's gain and the sinks' shares; injections at 20 kHz give the capacitance matrix; the chain's balance at the segment and bit codes gives the DAC; and a transistor run of preset, background and laser frames gives the drivers' delays and each window's charge. It then runs the model over the same frames at 1, 10 and 100 nA and prints the largest difference of the -16 dB frame's signal (``model.error_pct``), and the signal of 20 kHz light of the same amplitude over that of 10 kHz, at two phases (``model.ratio_20k``). ``make model-params`` writes ``model/params_tt.txt``, which the logic bench and the model's records use.
+The ``model`` bench takes every parameter at its corner from simulations of the drawn core as extracted and of the schematic blocks (``model/bench/model.py``): operating points with test currents into ``sub`` and ``vbl`` and the laser held on give the diodes' slopes, the copy's gain and the sinks' shares; injections at 20 kHz give the capacitance matrix; the chain's balance at the segment and bit codes gives the DAC; and a transistor run of preset, background and laser frames gives the drivers' delays and each window's charge. It then runs the model over the same frames at 1, 10 and 100 nA and prints the largest difference of the -16 dB frame's signal (``model.error_pct``), and the signal of 20 kHz light of the same amplitude over that of 10 kHz, at two phases (``model.ratio_20k``). ``make model-params`` writes ``model/params_tt.txt``, which the logic bench and the model's records use.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,7 @@ The ``model`` bench takes every parameter at its corner from simulations of the 
 
 The figures come from the CI run at revision 61e622f. The model reads high at 1 nA at every corner, and 12 to 24% high at ff_hot at every background: at 70 C the minimum-length steering switches leak about 190 pA, the off switch of each branch joins the other integrator to it, and the model has no leakage. The agreement row stands open with its attempts (failure notes, section Real-number model).
 
-The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 1242864, ``benches/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA and -31 dB at 10 nA and 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
+The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 1242864, ``model/bench/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA and -31 dB at 10 nA and 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
 
 .. image:: sbr.png
 

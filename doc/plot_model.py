@@ -1,4 +1,4 @@
-"""Datasheet curves from the model records of benches/model_sweeps.py: frame signal against SBR,
+"""Datasheet curves from the model records of model/bench/model_sweeps.py: frame signal against SBR,
 response against modulation frequency, the calibration sequence and the trim DAC's steps."""
 
 import csv

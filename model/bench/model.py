@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: characterise the blocks at one corner, write the model's parameters, run the model
-and compare it with a transistor run of the same frames.
-
-Run by signoff as a command bench (it sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_CORNER), or by hand with --params-only to write a parameter file from a finished run.
-"""
+"""Real-number model of the channel against its transistors at one corner."""
 
 import argparse
 import cmath
@@ -15,7 +10,7 @@ import shutil
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BACKGROUNDS = [1e-9, 10e-9, 100e-9]
 NODES = ("pd", "sub", "vbl", "vls")
 LABELS = ["1n", "10n", "100n"]
@@ -62,7 +57,7 @@ def expand(path, seen=()):
 
 
 def write_deck(work, name, params, extracted):
-    source = os.path.join(ROOT, "benches", name + ".sp")
+    source = os.path.join(ROOT, "model", "bench", name + ".sp")
     lines = expand(source)
     text = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}\n", f".include {os.environ['SIGNOFF_NETLIST']}\n"]
     for line in lines[1:]:
@@ -392,7 +387,7 @@ def main():
     chain = chain_parameters(ngspice(work, write_deck(work, "model_chain", {}, extracted), "model_chain.txt",
                                      reuse=reuse))
     vvp = os.path.join(work, "model_channel.vvp")
-    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "benches/model_channel.sv")]
+    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "model/bench/model_channel.sv")]
     compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_channel", "-o", vvp] + sources,
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:

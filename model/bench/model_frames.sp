@@ -1,7 +1,7 @@
 jestra model comparison: transistor frames with the laser at -16 dB in frame 4
-* benches/model.py puts the corner's header and netlist ahead of this deck and reads model_frames.txt
-.include frame.inc
-.include photodiode.inc
+* model/bench/model.py puts the corner's header and netlist ahead of this deck and reads model_frames.txt
+.include ../../benches/frame.inc
+.include ../../benches/photodiode.inc
 
 * frames 0 to 2 preset, 3 background, 4 at -16 dB, trim code 128
 .param ibg=10n tframe=120u nframes=5 firstlaser=4 depth=0.16

@@ -1,5 +1,5 @@
 jestra model parameters: operating points and admittances of the extracted core
-* benches/model.py puts the corner's header and netlist ahead of this deck and reads model_core.txt
+* model/bench/model.py puts the corner's header and netlist ahead of this deck and reads model_core.txt
 
 .param ibg=10n cmout={vdd - 0.5}
 .csparam cmout = {cmout}

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Records too long for CI, run on the model at typical: frame signal against SBR, response against
-modulation frequency, the calibration sequence and the trim DAC's steps. Writes CSV files and a
-summary into the output folder; a run that fails stops the script with a non-zero exit."""
+"""Records of the real-number model at typical, too long for CI."""
 
 import argparse
 import math
@@ -9,7 +7,7 @@ import os
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BACKGROUNDS = [(1e-9, "1n"), (10e-9, "10n"), (100e-9, "100n")]
 FIRST_LASER = 13          # laser_sync starts with frame 13, after cal_done
 LASER_FRAMES = 5
@@ -19,7 +17,7 @@ FREQUENCIES = [1e3, 2e3, 3e3, 5e3, 7e3, 10e3, 12e3, 15e3, 20e3, 25e3, 30e3, 40e3
 
 def compile_model(work):
     vvp = os.path.join(work, "model_channel.vvp")
-    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "benches/model_channel.sv")]
+    sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "model/bench/model_channel.sv")]
     done = subprocess.run(["iverilog", "-g2012", "-s", "model_channel", "-o", vvp] + sources, capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit("iverilog failed:\n" + done.stdout + done.stderr)

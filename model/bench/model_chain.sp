@@ -1,5 +1,5 @@
 jestra model parameters: balance of the followers, preamplifier and trim dac
-* benches/model.py puts the corner's header and netlist ahead of this deck and reads model_chain.txt
+* model/bench/model.py puts the corner's header and netlist ahead of this deck and reads model_chain.txt
 
 .param cmout={vdd - 0.5}
 .csparam vsupply = {vdd}

@@ -83,7 +83,8 @@ make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for 
 | `model/` | `jestra_channel.sv`, the real-number model of the channel, and `params_tt.txt`, its parameters at typical |
 | `tb/` | the controller's self-checking bench around the model, its reset test, and `logic.py`, which runs both |
 | `flow/` | the controller's OpenROAD-flow-scripts configuration, SDC, hooks and `run_flow.py` |
-| `benches/` | ngspice testbenches; `model.py` with `model_core.sp`, `model_chain.sp`, `model_frames.sp` and `model_channel.sv` is the model bench, and `model_sweeps.py` runs the model's records on the same harness; with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
+| `model/bench/` | the model bench, `model.py` with `model_core.sp`, `model_chain.sp`, `model_frames.sp` and `model_channel.sv`, and `model_sweeps.py`, which runs the model's records on the same harness |
+| `benches/` | ngspice testbenches, with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
 | `signoff/` | `jestra.toml` (the channel), `core.toml` (the drawn core), the project's copy of the locked limits, and `pending` |
 | `tests/` | unit tests of `edges.py` and `netcap.py`; `faults/` holds the planted faults, patches applied to a copy |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, the plot scripts and their pictures |
