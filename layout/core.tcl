@@ -368,8 +368,8 @@ set p_right [expr {$x - 0.5}]
 
 # steering, dump and reset switches
 set x 0
-foreach {name type l} {xsan pch 0.15 xsbp pch 0.15 - - 0 xsap pch 0.15 xsbn pch 0.15 - - 0 \
-        xsad pch 0.15 xsbd pch 0.15 - - 0 - - 0 xrp hvt 1 xrn hvt 1} {
+foreach {name type l} {xsan hvt 0.15 xsbp hvt 0.15 - - 0 xsap hvt 0.15 xsbn hvt 0.15 - - 0 \
+        xsad hvt 0.15 xsbd hvt 0.15 - - 0 - - 0 xrp hvt 1 xrn hvt 1} {
     if {$name eq "-"} { set x [expr {$x + 0.4}]; continue }
     set b [put $name [set $type] $x -8.4 top w 0.42 l $l nf 1 guard 0 topc 1 botc 0]
     set x [expr {[lindex $b 2] + 0.5}]
