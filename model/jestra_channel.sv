@@ -25,7 +25,8 @@ module jestra_channel (
     // parameters, from the file
     real vdd, kelvin, ut;
     real iq, imin, i_tail, pair_ratio;
-    real c_f1, c_f2, c_p, c_n;
+    real c_f1, c_f2, c_p, c_n, c_pn, c_edge;
+    real i_leak;
     real d_p_on, d_p_off, d_n_on, d_n_off;
     real c_drain, dump;
     real chain_gain;
@@ -45,7 +46,8 @@ module jestra_channel (
     localparam int W_MINUS = 9;
     localparam int TAIL_LEVEL_GAIN = 10;  // the tail's relative change with the integrators' level, 1/V
     localparam int TAIL_LEVEL = 11;   // the level at which the weights hold, V
-    localparam int CAP = 12;          // capacitance matrix of pd, sub, vbl and vls, row by row
+    localparam int K_SOURCE = 12;     // log diodes' source factor, I = I_s exp((V_g / n - k V_s) / UT)
+    localparam int CAP = 13;          // capacitance matrix of pd, sub, vbl and vls, row by row
     localparam int TABLES = CAP + 16;
     real background [0:2];
     real by_background [0:TABLES-1][0:2];
@@ -95,6 +97,9 @@ module jestra_channel (
                 else if (name == "c_f2") c_f2 = v0;
                 else if (name == "c_p") c_p = v0;
                 else if (name == "c_n") c_n = v0;
+                else if (name == "c_pn") c_pn = v0;
+                else if (name == "c_edge") c_edge = v0;
+                else if (name == "i_leak") i_leak = v0;
                 else if (name == "d_p_on") d_p_on = v0;
                 else if (name == "d_p_off") d_p_off = v0;
                 else if (name == "d_n_on") d_n_on = v0;
@@ -123,6 +128,7 @@ module jestra_channel (
                 else if (name == "sink_share") set_table(SINK_SHARE, v0, v1, v2);
                 else if (name == "n_pd") set_table(N_PD, v0, v1, v2);
                 else if (name == "n_log") set_table(N_LOG, v0, v1, v2);
+                else if (name == "k_source") set_table(K_SOURCE, v0, v1, v2);
                 else if (name == "n_lift") set_table(N_LIFT, v0, v1, v2);
                 else if (name == "n_pair") set_table(N_PAIR, v0, v1, v2);
                 else if (name == "drain_gain") set_table(DRAIN_GAIN, v0, v1, v2);
@@ -153,11 +159,14 @@ module jestra_channel (
         $fclose(fd);
         if (vdd <= 0.0 || kelvin <= 0.0 || i_tail <= 0.0 || c_p <= 0.0 || c_n <= 0.0 || chain_gain <= 0.0)
             $fatal(1, "jestra_channel: %s lacks a supply, temperature, tail, capacitor or chain gain", path);
+        if (c_pn < 0.0 || c_pn * c_pn >= c_p * c_n)
+            $fatal(1, "jestra_channel: %s has no valid coupling between the integrators", path);
         if (c_f1 <= 0.0 || c_f2 <= 0.0 || iq <= 0.0 || imin <= 0.0 || pair_ratio <= 0.0 || dump <= 0.0)
             $fatal(1, "jestra_channel: %s lacks a filter or bias parameter", path);
         for (int k = 0; k < 3; k++)
             if (background[k] <= 0.0 || by_background[CAP][k] <= 0.0 || by_background[CAP + 5][k] <= 0.0
-                || by_background[N_LOG][k] <= 0.0 || by_background[COPY_GAIN][k] <= 0.0)
+                || by_background[N_LOG][k] <= 0.0 || by_background[COPY_GAIN][k] <= 0.0
+                || by_background[K_SOURCE][k] <= 0.0)
                 $fatal(1, "jestra_channel: %s lacks a table entry at background %0d", path, k);
         ut = BOLTZMANN * kelvin / CHARGE;
 
@@ -233,8 +242,9 @@ module jestra_channel (
     // one backward-euler step of length h on pd, sub, vbl and vls: (C / h + K) dV = J, with J the
     // currents into each node and K the diodes' conductances, then the currents follow dV
     task automatic integrate(input real h);
-        real a, g, sink, npd, n, nl, np;
+        real a, g, sink, npd, n, nl, np, k;
         real x, g_pseudo, ratio, tail, pivot, factor, drain_now_a, drain_now_b;
+        real leak, charge_p, charge_n;
         real m [0:3][0:4];
         real dv [0:3];
 
@@ -246,6 +256,7 @@ module jestra_channel (
         n    = at_background(N_LOG);
         nl   = at_background(N_LIFT);
         np   = at_background(N_PAIR);
+        k    = at_background(K_SOURCE);
 
         // filter: log of the copy through the pseudo-resistor ladder, G = 6.5 Iq / UT
         x = $ln(a * i_in);
@@ -266,12 +277,12 @@ module jestra_channel (
         m[0][0] += i_in / (npd * ut);
         m[1][0] += a * i_in / (npd * ut);
         m[1][1] += i_log / (n * ut);
-        m[1][3] -= i_log / ut;
+        m[1][3] -= k * i_log / ut;
         m[2][2] += i_bl / (n * ut);
-        m[2][3] -= i_bl / ut;
+        m[2][3] -= k * i_bl / ut;
         m[3][1] -= i_log / (n * ut);
         m[3][2] -= i_bl / (n * ut);
-        m[3][3] += (i_log + i_bl) / ut + i_lift / (nl * ut);
+        m[3][3] += k * (i_log + i_bl) / ut + i_lift / (nl * ut);
         m[0][4] = i_in - ipd_held;
         m[1][4] = a * i_in - sink * i_avg + imin - i_log;
         m[2][4] = g * i_avg + imin - i_bl;
@@ -307,8 +318,8 @@ module jestra_channel (
         for (int r = 0; r < 4; r++)
             dv[r] = m[r][4];
         i_in   = i_in * $exp(-dv[0] / (npd * ut));
-        i_log  = i_log * $exp((dv[1] / n - dv[3]) / ut);
-        i_bl   = i_bl * $exp((dv[2] / n - dv[3]) / ut);
+        i_log  = i_log * $exp((dv[1] / n - k * dv[3]) / ut);
+        i_bl   = i_bl * $exp((dv[2] / n - k * dv[3]) / ut);
         i_lift = i_lift * $exp(dv[3] / (nl * ut));
         if (i_in < FLOOR) i_in = FLOOR;
         if (i_log < FLOOR) i_log = FLOOR;
@@ -326,19 +337,38 @@ module jestra_channel (
         i_a = tail * ratio / (1.0 + ratio);
         i_b = tail / (1.0 + ratio);
 
-        // steering onto C3 (out_p) and C2 (out_n), with each window's charge weight
+        // steering onto C3 (out_p) and C2 (out_n), with each window's charge weight. The off switches
+        // leak: in a gap each integrator loses i_leak to the dump node, in a window the higher one
+        // feeds the lower one's branch through two switches.
+        leak = i_leak * (1.0 - $exp(-((out_p > out_n) ? out_p - out_n : out_n - out_p) / ut));
+        if (out_p < out_n)
+            leak = -leak;
         if (reset_held) begin
             out_p = vdd;
             out_n = vdd;
-        end else if (window_p_held) begin
-            out_p -= h * at_background(W_PLUS) * i_b / c_p;
-            out_n -= h * at_background(W_PLUS) * i_a / c_n;
-        end else if (window_n_held) begin
-            out_p -= h * at_background(W_MINUS) * i_a / c_p;
-            out_n -= h * at_background(W_MINUS) * i_b / c_n;
+        end else begin
+            if (window_p_held) begin
+                charge_p = h * (at_background(W_PLUS) * i_b + leak);
+                charge_n = h * (at_background(W_PLUS) * i_a - leak);
+            end else if (window_n_held) begin
+                charge_p = h * (at_background(W_MINUS) * i_a + leak);
+                charge_n = h * (at_background(W_MINUS) * i_b - leak);
+            end else begin
+                charge_p = h * i_leak;
+                charge_n = h * i_leak;
+            end
+            take(charge_p, charge_n);
         end
         if (out_p < 0.0) out_p = 0.0;
         if (out_n < 0.0) out_n = 0.0;
+    endtask
+
+    // charges q_p and q_n taken from the integrators, through their capacitance matrix
+    task automatic take(input real charge_p, input real charge_n);
+        real determinant;
+        determinant = c_p * c_n - c_pn * c_pn;
+        out_p -= (c_n * charge_p + c_pn * charge_n) / determinant;
+        out_n -= (c_pn * charge_p + c_p * charge_n) / determinant;
     endtask
 
     real step = FIRST_STEP;
@@ -378,8 +408,17 @@ module jestra_channel (
 
     always #(TICK * 1e9) advance();
     always @(ipd) begin restart(); ipd_held = ipd; end
-    always @(window_p) begin restart(); window_p_held = window_p; end
-    always @(window_n) begin restart(); window_n_held = window_n; end
+    // each window's start takes c_edge (V_self - V_other) from either integrator
+    always @(window_p) begin
+        restart();
+        window_p_held = window_p;
+        if (window_p && ready) take(c_edge * (out_p - out_n), c_edge * (out_n - out_p));
+    end
+    always @(window_n) begin
+        restart();
+        window_n_held = window_n;
+        if (window_n && ready) take(c_edge * (out_p - out_n), c_edge * (out_n - out_p));
+    end
     always @(int_rst) begin restart(); reset_held = int_rst; end
     always @(preset) begin restart(); preset_held = preset; end
     always @(trim) advance();

@@ -46,6 +46,9 @@ def expand(path, seen=()):
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
             target = os.path.normpath(os.path.join(folder, match.group(1)))
+            # the cells come from the corner's netlist
+            if os.path.dirname(target) == os.path.join(ROOT, "circuits"):
+                continue
             if target in seen:
                 raise BenchError(f"include loop at {target}")
             if not os.path.exists(target):
@@ -56,8 +59,8 @@ def expand(path, seen=()):
     return lines
 
 
-def write_deck(work, name, params, extracted):
-    source = os.path.join(ROOT, "model", "bench", name + ".sp")
+def write_deck(work, name, params, extracted, folder=os.path.join("model", "bench")):
+    source = os.path.join(ROOT, folder, name + ".sp")
     lines = expand(source)
     text = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}\n", f".include {os.environ['SIGNOFF_NETLIST']}\n"]
     for line in lines[1:]:
@@ -96,6 +99,23 @@ def ngspice(work, deck, result, keep_as=None, reuse=False):
     if kept != path:
         shutil.move(path, kept)
     return [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+
+
+def leakage_current(work, deck, reuse=False):
+    """Mean droop current of the two integrators from the leakage bench's measurements, A."""
+    log = deck[:-3] + ".log"
+    if not reuse:
+        with open(log, "w") as out:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            raise BenchError(f"ngspice failed on {os.path.basename(deck)} (exit {status}); see {log}")
+    text = open(log).read()
+    if re.search(r"^Error|simulation\(s\) aborted|Fatal", text, re.MULTILINE):
+        raise BenchError(f"ngspice reported an error on {os.path.basename(deck)}; see {log}")
+    found = dict(re.findall(r"^(leak_[pn]_pa)\s*=\s*(\S+)", text, re.MULTILINE))
+    if set(found) != {"leak_p_pa", "leak_n_pa"}:
+        raise BenchError(f"{os.path.basename(deck)} printed no droop of both integrators; see {log}")
+    return 0.5 * (number(found["leak_p_pa"]) + number(found["leak_n_pa"])) * 1e-12
 
 
 def number(text):
@@ -151,8 +171,9 @@ def core_parameters(rows):
         elif row[0] == "bias":
             bias[number(row[1])] = [number(x) for x in row[2:6]]
         elif row[0] == "integrator":
-            values = [number(x) for x in row[2:11]]
-            integrators[row[1]] = (values[0], [complex(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)])
+            values = [number(x) for x in row[2:13]]
+            integrators[row[1]] = (values[0], [complex(values[1 + 2 * k], values[2 + 2 * k]) for k in range(4)],
+                                   values[9:11])
     omega = 2 * math.pi * AC_HZ
     tables = {}
     for background in BACKGROUNDS:
@@ -168,28 +189,32 @@ def core_parameters(rows):
         # pair: I_a / I_b = exp((V_sub - V_vbl) / (n_pair UT))
         n_pair = ((b[0] - b[1]) - (a[0] - a[1])) / math.log(ratio["b"] / ratio["a"]) / ut
 
-        # log diodes in weak inversion, I = I_s exp((V_g / n - V_s) / UT), sources on vls
+        # log diodes in weak inversion, I = I_s exp((V_g / n - k V_s) / UT), sources on vls. The
+        # source factor k is below 1 (the diode-connected devices' drains follow their gates), and
+        # comes from the node that holds its current in each test: vbl against vls in b, sub in c.
         u = a[0] - a[1]
         sub_step = (b[0] - a[0], b[2] - a[2])
         vbl_step = (c[1] - a[1], c[2] - a[2])
+        follow = 0.5 * ((b[1] - a[1]) / (b[2] - a[2]) + (c[0] - a[0]) / (c[2] - a[2]))
 
         def currents(n):
-            i_log = delta / (math.exp((sub_step[0] / n - sub_step[1]) / ut) - 1)
-            i_bl = delta / (math.exp((vbl_step[0] / n - vbl_step[1]) / ut) - 1)
+            i_log = delta / (math.exp((sub_step[0] - follow * sub_step[1]) / (n * ut)) - 1)
+            i_bl = delta / (math.exp((vbl_step[0] - follow * vbl_step[1]) / (n * ut)) - 1)
             return i_log, i_bl
 
         def mismatch(n):
             i_log, i_bl = currents(n)
             return math.log(i_log / i_bl) - u / (n * ut)
 
-        # both test currents must stay positive over the bracket
-        n_high = 0.99 * min(sub_step[0] / sub_step[1], vbl_step[0] / vbl_step[1], 2.5)
-        n_log = bisect(mismatch, 1.0, n_high)
+        if min(sub_step[0] - follow * sub_step[1], vbl_step[0] - follow * vbl_step[1]) <= 0:
+            raise BenchError(f"a test current did not raise its log node at {background:g} A")
+        n_log = bisect(mismatch, 1.0, 2.5)
+        k_source = follow / n_log
         i_log, i_bl = currents(n_log)
         n_lift = (b[2] - a[2]) / math.log((i_log + i_bl + delta) / (i_log + i_bl)) / ut
 
         # copier gain from the laser held on with the filter held, and the sinks' shares
-        step = ((d[0] - a[0]) / n_log - (d[2] - a[2])) / ut
+        step = ((d[0] - a[0]) - follow * (d[2] - a[2])) / (n_log * ut)
         copy_gain = i_log * (math.exp(step) - 1) / (DEPTH * key)
         share = (i_bl - imin) / (copy_gain * key)
         sink_share = (copy_gain * key + imin - i_log) / (copy_gain * key)
@@ -218,7 +243,7 @@ def core_parameters(rows):
                 tables.setdefault(f"c_{first}_{second}", []).append(cap[r][k])
 
         for name, value in (("copy_gain", copy_gain), ("share", share), ("sink_share", sink_share),
-                            ("n_pd", n_pd), ("n_log", n_log), ("n_lift", n_lift),
+                            ("n_pd", n_pd), ("n_log", n_log), ("k_source", k_source), ("n_lift", n_lift),
                             ("n_pair", n_pair), ("drain_gain", drain_gain),
                             ("iq", iq), ("imin", imin), ("i_tail", i_tail), ("kelvin", kelvin),
                             ("pair_ratio", pair_ratio), ("c_f1", c_f1), ("c_f2", c_f2),
@@ -226,6 +251,11 @@ def core_parameters(rows):
             tables.setdefault(name, []).append(value)
     tables["c_p"] = integrators["vop"][0] / omega
     tables["c_n"] = integrators["von"][0] / omega
+    # coupling between the interleaved capacitors: the current that the other holding source takes
+    coupling_p, coupling_n = integrators["vop"][2][1] / omega, integrators["von"][2][0] / omega
+    if abs(coupling_p - coupling_n) > 0.05 * max(abs(coupling_p), abs(coupling_n), 1e-15):
+        raise BenchError(f"the integrators' coupling is not reciprocal: {coupling_p:.3e} F against {coupling_n:.3e} F")
+    tables["c_pn"] = 0.5 * (coupling_p + coupling_n)
 
     # drain-gate pull: with out_n (da's drain in mpy+) driven by 1 V, the nodes answer v = -Z y,
     # with y the column of admittances to out_n, and a capacitor C to out_n has y = -j omega C
@@ -250,9 +280,11 @@ def chain_parameters(rows):
 
 
 def frame_results(rows):
-    ends, windows, delays, dump = {}, [], None, None
+    ends, windows, delays, dump, edges = {}, [], None, None, []
     for row in rows:
-        if row[0] == "frame_end":
+        if row[0] == "edge":
+            edges.append((number(row[1]), number(row[2])))
+        elif row[0] == "frame_end":
             ends[int(round(number(row[1])))] = number(row[2]) - number(row[3])
         elif row[0] == "window":
             windows.append([number(x) for x in row[1:9]])
@@ -266,12 +298,24 @@ def frame_results(rows):
                 raise BenchError(f"vq moved {number(row[1]) * 1e3:.2f} mV over the background frame")
     if delays is None or dump is None or len(windows) != 5 or any(k not in ends for k in BACKGROUND_FRAMES + LASER_FRAMES):
         raise BenchError("model_frames.txt is incomplete")
-    return ends, windows, delays, dump
+    return ends, windows, delays, dump, edges
 
 
-def window_weights(windows, delays, i_tail, c_p, c_n, timing):
+def edge_charge(edges, c_p, c_n, c_pn):
+    """Capacitance c_edge through which each window's start takes charge c_edge (V_self - V_other)
+    from either integrator, from the steps of the difference in the held frame."""
+    usable = [(apart, step) for apart, step in edges if abs(apart) > 20e-3]
+    if len(usable) < 5:
+        raise BenchError("the held frame gave too few window starts with the integrators apart")
+    ratio = sum(step / apart for apart, step in usable) / len(usable)
+    return -ratio * (0.5 * (c_p + c_n) + c_pn) / 2
+
+
+def window_weights(windows, delays, i_tail, c_p, c_n, c_pn, timing):
     """Charge of each window on both capacitors over the tail current and the window's length, from
-    the background frame's periods 1 to 4 (period 0 starts from the reset)."""
+    the background frame's periods 1 to 4 (period 0 starts from the reset). The coupling between
+    the capacitors moves no charge to ground, so only their capacitance to ground counts."""
+    c_p, c_n = c_p - c_pn, c_n - c_pn
     t_plus = (timing["ctrl_mpy_p_end"] - timing["ctrl_mpy_p"]) * 1e-6 + delays[1] - delays[0]
     t_minus = (timing["ctrl_mpy_n_end"] - timing["ctrl_mpy_n"]) * 1e-6 + delays[3] - delays[2]
     plus, minus, levels = [], [], []
@@ -324,6 +368,9 @@ def write_parameters(path, corner, tables, chain, delays):
     scalar("c_f2", tables["c_f2"][1])
     scalar("c_p", tables["c_p"])
     scalar("c_n", tables["c_n"])
+    scalar("c_pn", tables["c_pn"])
+    scalar("c_edge", tables["c_edge"])
+    scalar("i_leak", tables["i_leak"])
     for name, value in zip(("d_p_on", "d_p_off", "d_n_on", "d_n_off"), delays):
         scalar(name, value)
     scalar("c_drain", tables["c_drain"])
@@ -332,7 +379,7 @@ def write_parameters(path, corner, tables, chain, delays):
     for code, (balance, _, _) in sorted(chain["balance"].items()):
         scalar(f"balance_{code}", balance)
     lines.append("background " + " ".join(f"{b:.9e}" for b in BACKGROUNDS))
-    for name in ("copy_gain", "share", "sink_share", "n_pd", "n_log", "n_lift", "n_pair", "drain_gain",
+    for name in ("copy_gain", "share", "sink_share", "n_pd", "n_log", "k_source", "n_lift", "n_pair", "drain_gain",
                  "w_plus", "w_minus", "tail_level_gain", "tail_level"):
         table(name)
     for first in NODES:
@@ -386,6 +433,7 @@ def main():
                                      reuse=reuse))
     chain = chain_parameters(ngspice(work, write_deck(work, "model_chain", {}, extracted), "model_chain.txt",
                                      reuse=reuse))
+    tables["i_leak"] = leakage_current(work, write_deck(work, "leakage", {}, extracted, "benches"), reuse)
     vvp = os.path.join(work, "model_channel.vvp")
     sources = [os.path.join(ROOT, p) for p in ("rtl/jestra_ctrl.sv", "model/jestra_channel.sv", "model/bench/model_channel.sv")]
     compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_channel", "-o", vvp] + sources,
@@ -396,10 +444,10 @@ def main():
 
     def parameters(labels):
         """Window weights from the frames of these backgrounds, the first standing in for any other."""
-        _, _, delays, dump = frames[labels[0]]
+        _, _, delays, dump, _ = frames[labels[0]]
         # every window weight is taken against the tail current at 10 nA, which the model uses throughout
         weights = {label: window_weights(frames[label][1], frames[label][2], tables["i_tail"][1],
-                                         tables["c_p"], tables["c_n"], timing) for label in labels}
+                                         tables["c_p"], tables["c_n"], tables["c_pn"], timing) for label in labels}
         for k, name in enumerate(("w_plus", "w_minus", "tail_level_gain", "tail_level")):
             tables[name] = [weights.get(label, weights[labels[0]])[k] for label in LABELS]
         tables["dump"] = dump
@@ -407,13 +455,15 @@ def main():
         return delays
 
     def frames_at(label):
-        deck = write_deck(work, "model_frames", {"ibg": label}, extracted)
+        params = {"ibg": label, "held": 1} if label == "10n" else {"ibg": label}
+        deck = write_deck(work, "model_frames", params, extracted)
         frames[label] = frame_results(ngspice(work, deck, "model_frames.txt", f"model_frames_{label}.txt", reuse))
 
     # 10 nA first: a model that misses the transistors by more than GROSS_PCT there has failed, and
     # the other backgrounds are not run
     frames = {}
     frames_at("10n")
+    tables["c_edge"] = edge_charge(frames["10n"][4], tables["c_p"], tables["c_n"], tables["c_pn"])
     parameters(["10n"])
     model = run_model(work, vvp, params, BACKGROUNDS[1], 10e3, 0.0)
     first = max(abs(model[k] - frames["10n"][0][k]) / abs(frames["10n"][0][k]) * 100 for k in LASER_FRAMES)
@@ -441,6 +491,9 @@ def main():
     for name in ("w_plus", "w_minus"):
         print(f"window_{name[2:]} = {tables[name][1]:.6f}")
     print(f"c_drain_ff = {tables['c_drain'] * 1e15:.4f}")
+    print(f"c_pn_ff = {tables['c_pn'] * 1e15:.4f}")
+    print(f"c_edge_ff = {tables['c_edge'] * 1e15:.4f}")
+    print(f"leak_pa = {tables['i_leak'] * 1e12:.4f}")
     for name, value in zip(("delay_p_on_ns", "delay_p_off_ns", "delay_n_on_ns", "delay_n_off_ns"), delays):
         print(f"{name} = {value * 1e9:.4f}")
 

@@ -189,13 +189,14 @@ while k < 3
   let k = k + 1
 end
 
-* integrating capacitors, from the current of the holding sources
+* integrating capacitors, from the current of the holding sources, their coupling from the current
+* of the other source, and the pull of each integrator on the log nodes through the pair's drains,
+* in mpy+
 alter ipd dc = 10n
-* and the pull of each integrator on the log nodes through the pair's drains, in mpy+
 foreach source vop von
   alter $source acmag = 1
   ac lin 1 20k 20k
-  let z = vector(9)
+  let z = vector(11)
   let z[0] = imag(-i($source))
   let z[1] = real(v(pd))
   let z[2] = imag(v(pd))
@@ -205,6 +206,8 @@ foreach source vop von
   let z[6] = imag(v(xcore.vbl))
   let z[7] = real(v(xcore.vls))
   let z[8] = imag(v(xcore.vls))
+  let z[9] = imag(i(vop))
+  let z[10] = imag(i(von))
   echo integrator $source $&z >> model_core.txt
   alter $source acmag = 0
 end

@@ -3,8 +3,10 @@ jestra model comparison: transistor frames with the laser at -16 dB in frame 4
 .include ../../benches/frame.inc
 .include ../../benches/photodiode.inc
 
-* frames 0 to 2 preset, 3 background, 4 at -16 dB, trim code 128
-.param ibg=10n tframe=120u nframes=5 firstlaser=4 depth=0.16
+* frames 0 to 2 preset, 3 background, 4 at -16 dB, trim code 128. With held=1 frame 5 runs in the
+* dark with the integrators set apart by a fixture through its reset, for the charge that each
+* window's start moves between them.
+.param ibg=10n tframe=120u held=0 nframes={5 + held} firstlaser=4 depth=0.16 apart=80m
 .csparam tframe = {tframe}
 .csparam framelen = {framelen}
 .csparam period = {period}
@@ -15,11 +17,13 @@ jestra model comparison: transistor frames with the laser at -16 dB in frame 4
 .csparam mpy_n_at = {ctrl_mpy_n*tcycle}
 .csparam mpy_n_end = {ctrl_mpy_n_end*tcycle}
 .csparam vsupply = {vdd}
+.csparam held = {held}
 
 * supply ramp, background rising with it, laser gated in cycles 0 to 49 of each period
 vdd vdd 0 pwl(0 0 100u {vdd})
 vbg bg 0 pwl(0 0 100u {ibg})
-venv env 0 pwl(0 0 {tframe + firstlaser*framelen - 25u} 0 {tframe + firstlaser*framelen - 24u} {depth*ibg})
+venv env 0 pwl(0 0 {tframe + firstlaser*framelen - 25u} 0 {tframe + firstlaser*framelen - 24u} {depth*ibg}
++ {tframe + 5*framelen - 25u} {depth*ibg} {tframe + 5*framelen - 24u} 0)
 vlight light 0 pulse(0 {vdd} {tframe} 20n 20n {period/2 - 20n} {period})
 vcode vcode 0 dc 128
 
@@ -37,6 +41,16 @@ xpre vdd 0 fp fn ipre oa ob preamp
 xdac vdd 0 idac t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b oa ob trimdac
 cw_out_p out_p 0 4f
 cw_out_n out_n 0 4f
+
+* fixture for frame 5, closed from the strobe until 0.5 us into the first window
+.param tfix = {tframe + 5*framelen}
+vfix fix 0 pwl(0 0 {tfix + 0.5u} 0 {tfix + 0.51u} {held*vdd} {tfix + ctrl_mpy_p*tcycle + 0.5u} {held*vdd}
++ {tfix + ctrl_mpy_p*tcycle + 0.51u} 0)
+vhp hp 0 dc {vdd - 0.2 + apart/2}
+vhn hn 0 dc {vdd - 0.2 - apart/2}
+shp hp out_p fix 0 fixture
+shn hn out_n fix 0 fixture
+.model fixture sw vt={vdd/2} vh=0 ron=10 roff=1e16
 
 * the channel bench's solver settings
 .option reltol=1e-3 klu method=gear
@@ -112,6 +126,27 @@ let settle = vector(2)
 let settle[0] = vq_end - vq_start
 let settle[1] = filter_start - diode_start
 echo settle $&settle >> model_frames.txt
+
+* frame 5: the step of out_p - out_n at each window's start after the first, less the window's own
+* slope, against the difference before it
+if held > 0
+  let differential = v(out_p) - v(out_n)
+  let k = 1
+  while k < 10
+    let tw = tframe + 5*framelen + floor(k/2)*period + mpy_p_at + (k - 2*floor(k/2))*(mpy_n_at - mpy_p_at)
+    let tgap_before = tw - 0.5u
+    let tinto = tw + 1.5u
+    let tlater = tw + 3.5u
+    meas tran apart_before find differential at=$&tgap_before
+    meas tran apart_into find differential at=$&tinto
+    meas tran apart_later find differential at=$&tlater
+    let e = vector(2)
+    let e[0] = apart_before
+    let e[1] = (apart_into - apart_before) - 0.75*(apart_later - apart_into)
+    echo edge $&e >> model_frames.txt
+    let k = k + 1
+  end
+end
 
 * dump node in the gap between the phases
 let tgap = ta + 2*period + (mpy_p_end + mpy_n_at)/2
