@@ -1,55 +1,34 @@
+* one control's drive: from a bridge-driven control to its true and complement gate drives
+.subckt driver vdd vss in q qb
+X1 in vss vss vdd vdd inb sky130_fd_sc_hd__inv_1 $ small load on the bridge
+X2 inb vss vss vdd vdd q sky130_fd_sc_hd__inv_2 $ drives the switch gates
+X3 q vss vss vdd vdd qb sky130_fd_sc_hd__inv_2 $ drives the switch gates
+.ends driver
+
 .subckt drivers vdd vss mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 mp mpb mn mnb gp gpb rs rsb pr prb ck ckb t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b
 
 * steering phases
-Xmp1 mpy_p vss vss vdd vdd mpy_p_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xmp2 mpy_p_n vss vss vdd vdd mp sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xmp3 mp vss vss vdd vdd mpb sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xmn1 mpy_n vss vss vdd vdd mpy_n_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xmn2 mpy_n_n vss vss vdd vdd mn sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xmn3 mn vss vss vdd vdd mnb sky130_fd_sc_hd__inv_2 $ drives the switch gates
+Xmp vdd vss mpy_p mp mpb driver
+Xmn vdd vss mpy_n mn mnb driver
 
 * gap, neither phase high
 Xgp0 mpy_p mpy_n vss vss vdd vdd gap_nor sky130_fd_sc_hd__nor2_1 $ gap decode, light load
-Xgp1 gap_nor vss vss vdd vdd gap_nor_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xgp2 gap_nor_n vss vss vdd vdd gp sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xgp3 gp vss vss vdd vdd gpb sky130_fd_sc_hd__inv_2 $ drives the switch gates
+Xgp vdd vss gap_nor gp gpb driver
 
 * reset, preset and strobe
-Xrs1 int_rst vss vss vdd vdd int_rst_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xrs2 int_rst_n vss vss vdd vdd rs sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xrs3 rs vss vss vdd vdd rsb sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xpr1 preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xpr2 preset_n vss vss vdd vdd pr sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xpr3 pr vss vss vdd vdd prb sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xck1 cmp_clk vss vss vdd vdd cmp_clk_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xck2 cmp_clk_n vss vss vdd vdd ck sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xck3 ck vss vss vdd vdd ckb sky130_fd_sc_hd__inv_2 $ drives the switch gates
+Xrs vdd vss int_rst rs rsb driver
+Xpr vdd vss preset pr prb driver
+Xck vdd vss cmp_clk ck ckb driver
 
 * trim code
-Xt71 trim7 vss vss vdd vdd trim7_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt72 trim7_n vss vss vdd vdd t7 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt73 t7 vss vss vdd vdd t7b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt61 trim6 vss vss vdd vdd trim6_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt62 trim6_n vss vss vdd vdd t6 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt63 t6 vss vss vdd vdd t6b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt51 trim5 vss vss vdd vdd trim5_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt52 trim5_n vss vss vdd vdd t5 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt53 t5 vss vss vdd vdd t5b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt41 trim4 vss vss vdd vdd trim4_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt42 trim4_n vss vss vdd vdd t4 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt43 t4 vss vss vdd vdd t4b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt31 trim3 vss vss vdd vdd trim3_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt32 trim3_n vss vss vdd vdd t3 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt33 t3 vss vss vdd vdd t3b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt21 trim2 vss vss vdd vdd trim2_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt22 trim2_n vss vss vdd vdd t2 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt23 t2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt11 trim1 vss vss vdd vdd trim1_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt12 trim1_n vss vss vdd vdd t1 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt13 t1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt01 trim0 vss vss vdd vdd trim0_n sky130_fd_sc_hd__inv_1 $ small load on the bridge
-Xt02 trim0_n vss vss vdd vdd t0 sky130_fd_sc_hd__inv_2 $ drives the switch gates
-Xt03 t0 vss vss vdd vdd t0b sky130_fd_sc_hd__inv_2 $ drives the switch gates
+Xt7 vdd vss trim7 t7 t7b driver
+Xt6 vdd vss trim6 t6 t6b driver
+Xt5 vdd vss trim5 t5 t5b driver
+Xt4 vdd vss trim4 t4 t4b driver
+Xt3 vdd vss trim3 t3 t3b driver
+Xt2 vdd vss trim2 t2 t2b driver
+Xt1 vdd vss trim1 t1 t1b driver
+Xt0 vdd vss trim0 t0 t0b driver
 
 * wire loads
 C1 mp vss 5f
