@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout check channel cases crossings logic flow model-params sweeps test clean
+.PHONY: all rtl layout venv check channel cases crossings logic flow model-params sweeps doc doc-core test clean
 
 all: rtl
 
@@ -26,10 +26,24 @@ build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null
 
+# the Python that draws the plots: a virtual environment with the NumPy and Matplotlib pinned in
+# doc/requirements.txt for Python 3.11, made once from python3 (the stamp is remade when the
+# requirements change)
+VENV_BASE   ?= python3
+VENV        := build/venv
+PLOT_PYTHON := $(VENV)/bin/python
+venv: $(VENV)/installed
+
+$(VENV)/installed: doc/requirements.txt
+	rm -rf $(VENV)
+	$(VENV_BASE) -m venv $(VENV)
+	$(PLOT_PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --only-binary=:all: -r doc/requirements.txt
+	touch $@
+
 # channel at typical and 10 nA, with a plot of the integrators over a frame
-channel: rtl layout
+channel: rtl layout venv
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=0 --out build/channel
-	$(PYTHON) doc/plot_channel.py build/channel doc/channel_frame.png
+	$(PLOT_PYTHON) doc/plot_channel.py build/channel build/channel/channel_frame.png
 
 # cases outside the specification's rows, at typical (not in CI): dark pixel (mode 1, returns of
 # 0.16 nA and 16 nA), background halving (mode 4), a laser of ten times the background (mode 2)
@@ -58,20 +72,30 @@ flow:
 
 # records too long for CI, on the model at typical (model/params_tt.txt): frame signal against SBR,
 # response against modulation frequency, the calibration sequence and the trim DAC's steps, with
-# the datasheet's curves
-PLOT_PYTHON ?= $(PYTHON)
-sweeps: rtl
+# the datasheet's curves beside them in build/model_sweeps
+sweeps: rtl venv
 	rm -rf build/model_sweeps
 	$(PYTHON) model/bench/model_sweeps.py calibration trim sbr frequency
-	$(PLOT_PYTHON) doc/plot_model.py build/model_sweeps doc
+	$(PLOT_PYTHON) doc/plot_model.py build/model_sweeps build/model_sweeps
+
+# the committed pictures of doc/, from the runs above: the core's picture is drawn by the klayout
+# module of the kit's Python, $(PYTHON_EXE), and is made first so that a missing klayout fails early
+doc: doc-core channel sweeps
+	cp build/channel/channel_frame.png doc/channel_frame.png
+	cp build/model_sweeps/sbr.png build/model_sweeps/frequency.png build/model_sweeps/calibration.png \
+	   build/model_sweeps/trim_steps.png doc/
+
+doc-core: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/plot_core.py build/layout/core.gds doc/core.png
 
 # the model's parameters at typical, from the model bench, for the logic bench (committed)
 model-params: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-params
 	(echo "# copied by make model-params"; cat build/model-params/spec/model/tt/model_params.txt) > model/params_tt.txt
 
-# tests of the benches' own measurement scripts
-check:
+# tests of the benches' own measurement scripts, and of the plots' Python (tests/test_venv.py)
+check: venv
 	$(PYTHON) -m unittest discover -s tests
 	$(PYTHON) -m unittest discover -s flow
 
