@@ -61,17 +61,18 @@ That CI run took 1743 s (29.1 minutes) on this machine's 8 cores and 202.6 proce
 ```
 make test       # build the controller for d_cosim and the drawn core, run both sign-offs, print the open items
 make layout     # the drawn core, build/layout/core.gds, from layout/core.tcl
-make check      # unit tests of the benches' measurement scripts
-make channel    # channel at typical and 10 nA, and doc/channel_frame.png of the integrators over a frame
+make check      # unit tests of the benches' measurement scripts and of the plots' Python in build/venv
+make channel    # channel at typical and 10 nA, and build/channel/channel_frame.png of the integrators over a frame
 make cases      # cases outside the specification's rows at typical: dark pixel, background steps, strong laser
 make crossings  # the block benches at the crossings of the ranges, and the channel at two of them
 make logic      # the controller's self-checking bench around the model, and its reset test in Icarus
-make sweeps     # records on the model at typical: signal against SBR, response against frequency, calibration, trim steps, and their curves
+make sweeps     # records on the model at typical: signal against SBR, response against frequency, calibration, trim steps, and their curves, in build/model_sweeps
+make doc        # the committed pictures of doc/ anew: channel and sweeps, their pictures copied, and doc/core.png drawn
 make model-params  # the model's typical parameters, model/params_tt.txt, from the model bench at tt
 make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for sky130hd into build/flow, with its route and slack figures
 ```
 
-`make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU time and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. `make channel` also needs a Python with NumPy and Matplotlib (`make channel PYTHON=...` names it), as does `make sweeps` for its curves (`PLOT_PYTHON=...`), and `doc/plot_core.py` Python with the klayout module.
+`make test` is the CI command (`.ci/run` installs what it needs and calls it). It needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU time and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every limit not yet met and every part not yet built, with its reason. The plots are drawn by a virtual environment that the Makefile makes once in `build/venv` (`make venv`, which `make channel`, `make sweeps` and `make check` call) from `python3` with the NumPy and Matplotlib pinned in `doc/requirements.txt`, installed by pip. `make channel` and `make sweeps` write their pictures under `build/` only; `make doc` copies them over the committed ones in `doc/` and draws `doc/core.png` with `doc/plot_core.py`, which needs the klayout module of the Python that `$PYTHON_EXE` names.
 
 ## Files
 
@@ -86,7 +87,7 @@ make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for 
 | `model/bench/` | the model bench, `model.py` with `model_core.sp`, `model_chain.sp`, `model_frames.sp` and `model_channel.sv`, and `model_sweeps.py`, which runs the model's records on the same harness |
 | `benches/` | ngspice testbenches, with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
 | `signoff/` | `jestra.toml` (the channel), `core.toml` (the drawn core), the project's copy of the locked limits, and `pending` |
-| `tests/` | unit tests of `edges.py` and `netcap.py`; `faults/` holds the planted faults, patches applied to a copy |
-| `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, the plot scripts and their pictures |
+| `tests/` | unit tests of `edges.py`, `netcap.py` and the plots' Python in `build/venv`; `faults/` holds the planted faults, patches applied to a copy |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, the plot scripts, their pictures and `requirements.txt`, the pinned packages of the plots' Python |
 
 The ports of the channel and of the controller, the frame timing, the drawn core and the main sizes of each block are in `doc/datasheet.rst`.
