@@ -459,11 +459,11 @@ def main():
         deck = write_deck(work, "model_frames", params, extracted)
         frames[label] = frame_results(ngspice(work, deck, "model_frames.txt", f"model_frames_{label}.txt", reuse))
 
-    # 10 nA first: a model that misses the transistors by more than GROSS_PCT there has failed, and
-    # the other backgrounds are not run
+    # 10 nA first, without the window starts' charge: a model that misses the transistors by more
+    # than GROSS_PCT there has failed, and the other backgrounds are not run
     frames = {}
     frames_at("10n")
-    tables["c_edge"] = edge_charge(frames["10n"][4], tables["c_p"], tables["c_n"], tables["c_pn"])
+    tables["c_edge"] = 0.0
     parameters(["10n"])
     model = run_model(work, vvp, params, BACKGROUNDS[1], 10e3, 0.0)
     first = max(abs(model[k] - frames["10n"][0][k]) / abs(frames["10n"][0][k]) * 100 for k in LASER_FRAMES)
@@ -472,6 +472,7 @@ def main():
               "run and the figure printed is that of 10 nA, a lower bound of the worst; ratio_20k is not measured")
         print(f"error_pct = {first:.4f}")
         return
+    tables["c_edge"] = edge_charge(frames["10n"][4], tables["c_p"], tables["c_n"], tables["c_pn"])
     frames_at("1n")
     frames_at("100n")
     delays = parameters(["10n", "1n", "100n"])
