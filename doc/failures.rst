@@ -172,4 +172,13 @@ Window charge against another background's tail
    Each window's charge was first taken against the tail current at its own background, while the model uses the 10 nA tail throughout, so at 1 nA it integrated 2% too much. The weights are now taken against the current the model uses, per background, with the tail's fall as the integrators' level falls (about 11% per volt). In the CI run at revision 61e622f the model reads 10.3% high at tt and 9.6% at ss_cold, both at 1 nA.
 
 Leaking steering switches at ff_hot
-   At ff_hot the model reads 12 to 24% high at every background. The integrators lose 94 mV over a preset frame with the steering off, about 190 pA each, through the minimum-length steering switches at 70 C. In a window the off switch of each branch joins the other integrator to the branch's drain, so the higher integrator feeds the lower one's branch, which shrinks the frame signal. The model has no switch leakage. The row stays open at ff_hot with these attempts.
+   At ff_hot the model read 12 to 24% high at every background. The integrators lost 94 mV over a preset frame with the steering off, about 190 pA each, through the minimum-length steering and dump switches at 70 C (162 pA on the ``leakage`` bench). In a window the off switch of each branch joins the other integrator to the branch's drain, so the higher integrator fed the lower one's branch and the frame signal shrank. The switches are now hvt devices of the same size, which leak 2 to 4 pA each at ff_hot (3.4 pA per integrator on the ``leakage`` bench, 0.007 pA at tt), so the drawn core keeps its floorplan. A length of 0.35 um with standard threshold leaks less (0.8 pA) but widens the switch row by 1.2 um, which shorted the row's wiring into the pair in the drawn core (LVS and DRC failed). With the leakage mended the model read 12.4% high at ff_hot, as high as at the other corners.
+
+Coupling between the integrating capacitors
+   The interleaved capacitors C2 and C3 couple by 21.8 fF in the extracted core. The model took each capacitor with the other held, which is right for the common mode but lets a difference of charge move the difference of voltage 1.9% too far, and the window weights, taken against the same capacitors, added as much again. The transistors' integrators showed a pair gain 4% below the static one (slope factor 1.33 against 1.28 at every background), while the pair alone with its drains held matched the static gain. The model now takes the capacitance matrix of the two integrators (the current of the other holding source in the same injection) and counts only the capacitance to ground in the window weights. This brought the model to 6.4% high at 1 nA and 6.3% low at 100 nA at tt.
+
+Log diodes taken as answering their sources as strongly as their gates
+   At 100 nA the log stage's swing for the -16 dB laser was 17.0 mV in operating points of the transistors and 14.9 mV in the model, and 15.0 mV against 14.5 mV at 1 nA. The model took the diodes as I = I_s exp((V_g / n - V_s) / UT), but a diode-connected device whose drain follows its gate answers its source less than its gate: with the current held, ``vbl`` moves 1.15 to 1.17 times ``vls``, not n times (1.22 to 1.30). The model now carries a source factor k (0.92 at 1 nA, 0.78 at 100 nA at tt) from the same operating points, and n comes out as 1.27 to 1.47. The error then read 7 to 9% high at every background and corner.
+
+Charge at each window's start
+   Each window's start takes from either integrator a charge that grows with its distance from the other one, as well as the common charge that the window weights carry. Across the first 2.5 us of each window the transistors lost up to 0.9 mV more of the difference than the model by the fifth period at every background. A fit over the frames gave 2.6 mV per volt of the difference, about 3 fF, the same at 1, 10 and 100 nA. The model bench measures it in a frame of its own: the 10 nA run adds a dark frame whose integrators are set 80 mV apart by a fixture through the reset, and the step of the difference at each window's start, less the window's own slope, gives c_edge (5.6 fF at tt, 5.2 fF at ss_cold, 6.1 fF at ff_hot). The model takes c_edge (V_self - V_other) from each integrator at each window's start. The comparison frame is not used for it. The error is then 4.1% (tt), 3.7% (ss_cold) and 1.7% (ff_hot) at the worst background (``signoff sim signoff/jestra.toml model`` at the three corners at revision f67e6ad).
