@@ -40,12 +40,13 @@ cases: rtl layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at ibg=10n --at mode=2,3 --out build/cases/middle || status=$$?; \
 	exit $$status
 
-# the block benches at the crossings of the ranges, and the channel at the first two (not in CI)
-CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc
+# the block benches at the crossings of the ranges, and the channel at the first two and at
+# ss_hot_low, where the filter settles last (not in CI)
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,ss_hot_low
 crossings: rtl layout
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml bias_start bias_loop lpf frontend strobe --corner $(CROSSINGS) --out build/crossings/blocks || status=$$?; \
-	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel || status=$$?; \
+	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low,ss_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel || status=$$?; \
 	exit $$status
 
 # the controller around the real-number model, and its reset test

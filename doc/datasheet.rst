@@ -6,7 +6,7 @@ Jestra is one channel of a light-section range finder on SKY130 with 1.8 V devic
 Operation
 ---------
 
-The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 235 Hz and 333 Hz over background and corner on the extracted core. NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
+The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 176 Hz and 331 Hz over background and corner on the extracted core (133 Hz at ss, 70 C and 1.62 V). M_q and the pseudo-resistors are drawn at L = 1, so that their gate bias comes up from 20 pA within about 2.6 ms of the supply (failure note "Filter bias rising for 8 ms at ss and 70 C"). NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
 
 An NMOS pair matched to M_log and M_bl takes Vmod and Vbl with a 2 nA tail, so its drain currents divide as I_log over I_bl. During MPY+ the pair's drains discharge C2 and C3, during MPY- they swap, and in the gaps both go to a dump node. Over a frame of five 100 us periods the common mode falls by about 0.45 V, and a laser in phase with MPY+ makes out_p - out_n positive. Two source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC on its outputs, a StrongARM latch and a set-reset latch give the decision ``hit`` at each frame's strobe. The set-reset latch listens to the StrongARM only in a window that opens as the strobe rises and closes 30 to 47 ns later, when the strobe, delayed by a 350 kohm and 150 fF network, shuts the two hold gates; so nothing that happens while the StrongARM precharges at the strobe's fall reaches ``hit``.
 
@@ -290,6 +290,8 @@ Beyond the three corners, each block's shortest bench and the channel were run o
      - 0
      - ss_cold_high, ff_hot_low
 
+The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L = 1, failure note "Filter bias rising for 8 ms at ss and 70 C"), and ``make crossings`` now also runs slow and hot at low supply (ss_hot_low: ss, 70 C, 1.62 V, high R and C), where the filter settles last. With the redrawn filter the block benches at the five crossings give a filter corner of 133.4 Hz (ss_hot_low, 100 nA) to 351.4 Hz (ss_cold_fast_rc, 1 nA) and a settling loss of 15.0 to 21.5% (ss_hot_low), and the channel at ss_hot_low calibrates in 6.04 ms at 1 nA and 100 nA, set by cal_done, with a smallest -16 dB signal of 51.3 mV at 1 nA; the other figures in the table are those of revision 0650824.
+
 The copier's margin falls under its row at the crossings of passives against transistors because the vcp replica's current follows the bias resistor while the copier's current does not; it is listed in ``signoff/pending`` (``crossing_copier_margin``).
 
 Drawn core
@@ -320,7 +322,7 @@ copier         ``pd`` carries the input diode's current I_in = I_s exp((vdd - V_
 log nodes      ``pd``, ``sub``, ``vbl`` and ``vls`` are solved together, C dV/dt = J(V), with the
                capacitance matrix C and diodes I = I_s exp((V_g / n - V_s) / UT), so each
                node's time constant follows C n UT / I; the matrix carries the copy's lag
-filter         the log of the copy through the ladder G-C0-G-C1, G = 6.5 Iq / UT, shorted in
+filter         the log of the copy through the ladder G-C0-G-C1, G = 6 Iq / UT, shorted in
                preset; the sinks take s and g times the exponential of its output
 pair           I_a / I_b = (I_log / I_bl)^(n_log / n_pair), with I_a + I_b the tail current,
                which falls with the integrators' level; the branch steered onto the lower
@@ -390,7 +392,7 @@ copier       pfet_01v8_hvt mirrors W = 1.5, L = 5.3 (8 um2, light gate load on `
              cascodes W = 2, L = 1 on ``vcp``; the vcp replica is four hvt units
              W = 0.42, L = 15 on a 23 nA diode W = 7.4, L = 4
 lpf          M_nd four units of W = 2, L = 8; sinks three and one unit, cascoded by lvt
-             devices; M_q W = 1, L = 4; pseudo-resistors W = 6.5, L = 4; two 22.4 um
+             devices; M_q W = 1, L = 1; pseudo-resistors W = 6, L = 1; two 22.4 um
              MIM squares
 logstage     M_log and M_bl lvt W = 2, L = 1; lift diode W = 1, L = 8; 20 pA floor
              mirror; 80 fF on ``vbl`` for the baseline's phase advance

@@ -423,7 +423,7 @@ set ax_right [expr {$x - 0.6}]
 # preset switches, pseudo-resistors and their bias, right-aligned under the array
 set yf [expr {[lindex $tops 2] - 3.9}]
 set x [expr {$ax_right - 17.6}]
-foreach {name w l} {xs2 0.42 0.15 xs1 0.42 0.15 xr2 6.5 4 xr1 6.5 4 xq 1 4} {
+foreach {name w l} {xs2 0.42 0.15 xs1 0.42 0.15 xr2 6 1 xr1 6 1 xq 1 1} {
     set b [put $name $nch $x $yf top w $w l $l nf 1 guard 0 topc 1 botc 0]
     set x [expr {[lindex $b 2] + 0.6}]
 }

@@ -16,7 +16,7 @@ module jestra_channel (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real CHARGE = 1.602176634e-19;
-    localparam real PSEUDO_RATIO = 6.5;     // W/L of each pseudo-resistor over M_q
+    localparam real PSEUDO_RATIO = 6.0;     // W/L of each pseudo-resistor over M_q
     localparam real FIRST_STEP = 20e-9;     // step after an input changes, s
     localparam real LONGEST_STEP = 1e-6;    // steps grow by half each to this, s
     localparam real TICK = 1e-6;            // the state is brought up to date at least this often
@@ -247,7 +247,7 @@ module jestra_channel (
         nl   = at_background(N_LIFT);
         np   = at_background(N_PAIR);
 
-        // filter: log of the copy through the pseudo-resistor ladder, G = 6.5 Iq / UT
+        // filter: log of the copy through the pseudo-resistor ladder, G = 6 Iq / UT
         x = $ln(a * i_in);
         if (preset_held) begin
             y1 = x;
