@@ -37,17 +37,11 @@ Lift diode too tall for the copier
    A lift diode of W = 1, L = 20 raised ``sub`` so far that the copier's cascodes lost their headroom at ss_cold. Changed to W = 1, L = 8, which still holds the pair's tail at 0.275 V at ff_hot and 1 nA.
 
 Filter bias rising for 8 ms at ss and 70 C
-   At ss, 70 C and 1.62 V with high R and C (the crossing ``ss_hot_low``, now in ``benches/crossings.toml`` and ``make crossings``) the channel at 100 nA calibrated in 9.51 ms against the 10 ms of its row, set by ``f2`` coming within 1 mV of its final value at 9.51 ms (cal_done at 6.04 ms, the bias at 0.013 ms). At 1 nA there cal_time was 6.04 ms (``f2`` at 5.95 ms) with the smallest -16 dB signal found, 50.65 mV; at ss_cold and 100 nA it was 7.16 ms, also set by ``f2``.
+   At ss, 70 C and 1.62 V with high R and C (the crossing ``ss_hot_low``) the channel at 100 nA calibrated in 9.51 ms, set by ``f2`` coming within 1 mV of its final value (7.16 ms at ss_cold). Only Iq charges ``vq``, the pseudo-resistors' gate bias, and there Iq is 11.2 pA against about 119 fF of gates (M_q W = 1, L = 4 and two pseudo-resistors W = 6.5, L = 4), so ``vq`` came within 5 mV of its level only 8.6 ms after the supply. Until ``vq`` is above ``vnd`` the pseudo-resistors are off, and after the preset ``f1`` and ``f2`` float and sag with the ladder's junction leakage until ``vq`` arrives. The bias (within 2% after 13 us), the open preset switches and the leakage alone do not keep ``f2`` moving.
 
-   The cause is the start of ``vq``, the pseudo-resistors' gate bias, which only Iq charges. A scratch deck of the front end (the extracted core and the bias, the channel's 100 us ramp, preset from 0.11 ms to 1.64 ms, 14 ms) gives the same 9.5 ms at the crossing: ``vq`` sits at 0.10 V after the ramp and rises at 0.096 V/ms from 11.5 pA, which is about 119 fF, to its operating point 0.767 V (``vnd`` + 0.28 V), and comes within 5 mV of it at 8.6 ms. Until ``vq`` is above ``vnd`` the pseudo-resistors are off, so once the preset opens ``f1`` and ``f2`` float and sag, by 9.4 mV and 4.4 mV at 6 ms, and ``f2`` comes back only as ``vq`` arrives. At ss_cold ``vq`` climbs to 0.970 V from 16.3 pA (7.2 ms), at tt to 0.866 V from 20.9 pA (5.2 ms, hidden behind cal_done). The other candidates do not keep ``f2`` moving. The bias is within 2% 13 us after vdd reaches 1.62 V (``bias_start`` 79.4 us at the crossing). The preset switches carry nothing when open, since both their ends sit at the ladder's level. With ``vnd``, ``f1`` and ``f2`` held at 0.486 V at ss, ``f1`` loses 1.94 pA and ``f2`` 0.97 pA at 0 C, 3.52 pA and 1.76 pA at 70 C; with gmin at 1e-15 S these fall to 2 fA and 1.58 pA, so at 0 C and 27 C the benches' leakage onto the ladder is ngspice's gmin across its junctions, and at 70 C the pseudo-resistors' junctions add as much again. This leakage sets the slope of the sag and ``f2``'s steady offset below ``vnd`` (-2.31 mV at the crossing, -0.77 mV at ss_cold), not how long ``f2`` moves. Iq at ss and 70 C is 11.2 pA, against 16.3 pA at ss_cold and 20.9 pA at tt: it puts the filter's corner at 131 Hz to 147 Hz there and makes the climb 1.5 times slower than at ss_cold, but the climb takes 2.7 ms to 8.6 ms over the three corners and the crossing.
+   Four times Iq (with pseudo-resistors W = 2, L = 4 for the same conductance) settled ``vq`` within the preset and gave 6.04 ms, but Iq flows through M_q into M_nd, so the sinks took 8% more than the filtered copy at 1 nA and the settling loss at tt rose from 16.35% to 20.12%. It was not kept.
 
-   First attempt, four times Iq: XM15 as four fingers of its 20 pA unit (3.5 to 4 times: 39 pA at the crossing, 78 pA at tt) and pseudo-resistors of W = 2, L = 4, twice M_q, for the same conductance on a third of the gate. ``vq`` settled within the preset, the corner was 248 Hz to 339 Hz over the three corners and 130 Hz to 141 Hz at the crossing, and the channel at the crossing calibrated in 6.04 ms at 1 nA and 100 nA (``f2`` at 1.53 ms and 2.00 ms, -16 dB signal 54.5 mV and 63.1 mV). It was not kept: Iq flows through M_q into M_nd, so the sinks take Iq / Ipd more than the filtered copy, 8% at 1 nA against 2% before, and at tt and 1 nA ``vmod`` - ``vbl`` moved by -7 mV and the settling loss rose from 16.35% to 20.12%.
-
-   Fixed by keeping Iq at 20 pA and shrinking the gates it charges: M_q W = 1, L = 1 and each pseudo-resistor W = 6, L = 1, a quarter of the gate area of L = 4 (``circuits/lpf.spice`` and ``layout/core.tcl``; the real-number model's ratio is now 6). ``vq`` then has about 39 fF (0.27 V/ms at the crossing, and it starts from 0.26 V) and comes within 5 mV of its operating point 2.56 ms after the supply at the crossing and 100 nA, 1.83 ms at 1 nA, 2.29 ms at ss_cold and 100 nA, 1.30 ms at tt and 1 nA and 1.10 ms at ff_hot and 100 nA; ``f2`` is then left with its leakage offset of about -2 mV to settle, which the ladder does in about 1 ms after the preset. At L = 1 a ratio of 6.5 gave corners of 236 Hz to 359 Hz over the three corners; 6 puts them back at 176 Hz to 331 Hz.
-
-   After the fix the channel calibrates in 6.04 ms, set by cal_done, at the crossing at 1 nA and 100 nA (``f2`` within 1 mV at 1.53 ms and 2.53 ms) and at ss_cold, tt and ff_hot at 1, 10 and 100 nA (ss_cold 100 nA: ``f2`` at 1.53 ms, against 7.16 ms). The smallest -16 dB signal at the crossing is 51.3 mV at 1 nA (61.2 mV at 100 nA, 59.5 mV before), and no frame is missed or falsely flagged at any of these runs. The ``lpf`` bench gives 259.9 Hz and 217.8 Hz at tt (1 nA, 100 nA; 294.8 Hz and 268.6 Hz before), 208.9 Hz and 176.1 Hz at ss_cold (254.4 Hz, 235.5 Hz), 330.9 Hz and 274.5 Hz at ff_hot (332.5 Hz, 296.6 Hz) and 161.4 Hz and 133.4 Hz at the crossing (147.5 Hz, 130.8 Hz). The copier's margin is unchanged (131.2 mV at ff_hot, 120.0 mV at the crossing), the supply current at tt is 1.30 uA and 1.55 uA, and the core passes DRC, LVS and its extracted ``lpf`` rows. The settling loss at 1 nA is 16.10%, 16.29% and 16.80% at tt, ss_cold and ff_hot (16.35%, 16.54%, 16.68% before) and 21.49% at the crossing (20.29% before, taken while ``vq`` was still rising; 20.83% with 80 fF added to ``vq`` in a scratch copy of that run). The model bench reads 10.07%, 7.39% and 22.33% at tt, ss_cold and ff_hot (10.25% at tt before) with a 20 kHz ratio of 0.034 at most (0.05 allowed), and ``model/params_tt.txt`` is rewritten from it.
-
-   Commands: ``signoff sim benches/crossings.toml channel --corner ss_hot_low --at ibg=1n,100n --at mode=0``; ``signoff sim signoff/jestra.toml channel --corner ss_cold,tt,ff_hot --at ibg=100n,1n,10n --at mode=0``; ``signoff sim benches/crossings.toml lpf frontend --corner tt,ss_cold,ff_hot,ss_hot_low``; ``signoff sim signoff/jestra.toml supply model logic``; ``signoff run signoff/core.toml``. The front-end scratch decks, the leakage deck and the first attempt's netlists are not kept.
+   Fixed by keeping Iq at 20 pA and shrinking the gates it charges: M_q W = 1, L = 1 and pseudo-resistors W = 6, L = 1, a quarter of the gate area (``circuits/lpf.spice``, ``layout/core.tcl``, and a ratio of 6 in the model, since at L = 1 a ratio of 6.5 put the corner at up to 359 Hz). ``vq`` now has about 39 fF and settles 1.1 ms (ff_hot) to 2.6 ms (the crossing) after the supply. The channel calibrates in 6.04 ms, set by cal_done, at the crossing and at every corner at 1, 10 and 100 nA, with no missed or false frame and a smallest -16 dB signal at the crossing of 51.3 mV at 1 nA. The filter's corner is 176 Hz to 331 Hz over the three corners and 133 Hz to 161 Hz at the crossing (``signoff sim`` of ``channel`` and ``lpf`` at revision 81d9d13).
 
 Bias
 ----
