@@ -14,7 +14,7 @@ At start-up the controller holds the filter in preset for three frames, lets it 
 
 .. image:: channel_frame.png
 
-The integrators' outputs over a background frame and a -16 dB frame at 10 nA and typical conditions on the extracted core (``make channel`` at revision 4ca0fc8, frame-end signal 96.9 mV, which runs ``signoff sim signoff/jestra.toml channel --corner tt --at ibg=10n --at mode=0``).
+The integrators' outputs over a background frame and a -16 dB frame at 10 nA and typical conditions on the extracted core (``make channel`` at revision 570e1be, frame-end signal 95.7 mV, which runs ``signoff sim signoff/jestra.toml channel --corner tt --at ibg=10n --at mode=0``).
 
 Channel ports
 -------------
@@ -77,9 +77,9 @@ Frames 0 to 2 hold the filter in preset, frame 3 lets it settle, and frames 4 to
 
 .. image:: calibration.png
 
-The sequence on the real-number model at 10 nA and typical parameters, with the laser at -16 dB from frame 13 (``make sweeps``, ``build/model_sweeps/calibration.csv``, drawn by ``doc/plot_model.py``). The search ends at c* = 129 and the channel runs at code 85; every laser frame trips.
+The sequence on the real-number model at 10 nA and typical parameters, with the laser at -16 dB from frame 13 (``make sweeps`` at revision 570e1be, ``build/model_sweeps/calibration.csv``, drawn by ``doc/plot_model.py``). The search ends at c* = 128 and the channel runs at code 84; every laser frame trips.
 
-The trim DAC moves the comparator's balance in steps that are referred here to the integrators' difference. At typical the 255 steps lie between 0.36 mV and 0.48 mV; the smallest are the segment carries in the middle of the range (127 to 128 and 159 to 160), where 31 binary units give way to one segment of 32. They come from the chain's balance at the seven segment codes and the five binary bits, simulated on the schematic blocks by the model bench at tt, and added as the DAC adds its units (``make sweeps``, ``build/model_sweeps/trim_steps.csv``).
+The trim DAC moves the comparator's balance in steps that are referred here to the integrators' difference. At typical the 255 steps lie between 0.36 mV and 0.48 mV (``make sweeps`` at revision 570e1be); the smallest are the segment carries in the middle of the range (127 to 128 and 159 to 160), where 31 binary units give way to one segment of 32. They come from the chain's balance at the seven segment codes and the five binary bits, simulated on the schematic blocks by the model bench at tt, and added as the DAC adds its units (``make sweeps``, ``build/model_sweeps/trim_steps.csv``).
 
 .. image:: trim_steps.png
 
@@ -227,7 +227,16 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - tt
      - extracted core
 
-The settling loss misses its 15% on the extracted core (13.0 to 13.4% on the schematic) and stands open, with its attempts in the failure notes. Outside the specification's rows, ``make cases`` at revision 4ca0fc8 on the extracted core at tt gives: a dark pixel with a return of 0.16 nA misses 5 of 5 frames (-42.9 mV), with 16 nA it detects every frame (71.2 mV); a background halving after calibration gives one false frame at 1 nA (+26.4 mV) and at 100 nA (+43.9 mV); a doubling at 10 nA gives -30.0 mV and no false frame; a laser of ten times the background at 10 nA is detected in every frame (588 mV). These stand open too.
+The settling loss misses its 15% on the extracted core and stands open, with its attempts in the failure notes.
+
+Limits of the channel
+---------------------
+
+Two cases lie outside the specification's rows and are limits of the channel, not faults to be trimmed away. Their figures come from ``make cases`` at revision 570e1be on the extracted core at tt.
+
+A dark pixel, below the 1 nA range, inverts. With no background a -16 dB return of 0.16 nA misses 5 of 5 frames at a frame-end difference of -43.0 mV, because the copier's input and ``sub`` on their picoampere floor lag the 10 kHz modulation by more than 90 degrees; a return of 16 nA is detected in every frame (71.8 mV). A fixed pedestal current at ``pd`` cannot mend it: the filter removes three quarters of it, and lifting the pole at ``sub`` to 30 kHz takes about 1.2 nA, which would halve the 1 nA signal at ss_cold. A pedestal that shrinks as the background grows is not built.
+
+A background step inside a frame's last window reads as signal in that frame, because within one frame it cannot be told from the laser. A halving 25 us before the frame's end gives about the step times 25 us of charge against the laser's five windows of 48 us; it reads +26.6 mV and gives one false frame at 1 nA, and +44.5 mV with one false frame at 100 nA. A doubling at 10 nA reads -29.7 mV and gives none. Later frames are unaffected once the filter has followed the step. A laser of ten times the background at 10 nA is detected in every frame (611 mV).
 
 Crossings of the ranges
 -----------------------
@@ -354,11 +363,11 @@ The ``model`` bench takes every parameter at its corner from simulations of the 
 
 The figures come from the CI run at revision 61e622f. The model reads high at 1 nA at every corner, and 12 to 24% high at ff_hot at every background: at 70 C the minimum-length steering switches leak about 190 pA, the off switch of each branch joins the other integrator to it, and the model has no leakage. The agreement row stands open with its attempts (failure notes, section Real-number model).
 
-The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 1242864, ``model/bench/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA and -31 dB at 10 nA and 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
+The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 570e1be, ``model/bench/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA, -30 dB at 10 nA and -31 dB at 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
 
 .. image:: sbr.png
 
-Against the modulation frequency the correlation passes 10 kHz and its odd multiples, about a third at 30 kHz and a sixth at 50 kHz at 10 nA and 100 nA, and 2 kHz at a fifth, the rate at which a frame of five periods repeats. At 1 nA the front end's settling cuts 30 kHz to 12% and 50 kHz to 3%. Elsewhere the largest frame signal of eight frames stays under 9% of the 10 kHz signal (20 kHz: 2.7%, 1.9% and 1.9% at 1, 10 and 100 nA).
+Against the modulation frequency the correlation passes 10 kHz and its odd multiples, about a third at 30 kHz and a sixth at 50 kHz at 10 nA and 100 nA, and 2 kHz at a fifth, the rate at which a frame of five periods repeats. At 1 nA the front end's settling cuts 30 kHz to 11% and 50 kHz to 3%. Elsewhere the largest frame signal of eight frames stays under 9% of the 10 kHz signal (20 kHz: 2.2%, 1.5% and 1.5% at 1, 10 and 100 nA).
 
 .. image:: frequency.png
 
