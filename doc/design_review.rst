@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9. Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
+The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9. A review of the landed channel, which ran CI in a fresh clone and held-out channel runs, added cases U1 to U8. Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,43 @@ The architecture was reviewed against the specification by reading and hand calc
      - minor
      - The crossings are slow and cold at high supply, fast and hot at low supply, and passives against transistors both ways.
      - ``make crossings``, results in the datasheet; the copier's margin misses at the crossings of passives against transistors and is listed.
+   * - U1
+     - The minimum-length steering and dump switches leaked about 190 pA each at ff_hot against the 2 nA tail (162 pA per integrator on the ``leakage`` bench), so the higher integrator fed the lower one's branch and the frame signal shrank by 12 to 24%.
+     - serious
+     - The six switches are hvt devices of the same size, which leak 3.4 pA per integrator at ff_hot, and the drawn core keeps its floorplan. The model carries the leakage that remains, from the ``leakage`` deck run by the model bench at its corner.
+     - Row ``leakage`` (max 20 pA, 1% of the tail) of the ``leakage`` bench at every corner: {LEAK}.
+   * - U2
+     - The model's agreement missed its 10% at tt (10.3%) and ff_hot (23.8%), so signoff could not judge the planted fault ``gap_decode``.
+     - serious
+     - Besides the leakage (U1): the coupling of 21.8 fF between the interleaved integrating capacitors, a source factor for the log diodes, and the charge that each window's start takes from either integrator, measured in a held frame of the model bench's own (failure notes, section Real-number model). The gross check at 10 nA comes before that frame is read, so a fault that breaks it still gives a figure.
+     - Row ``model_agreement`` at every corner: {MODEL}. The planted fault ``gap_decode`` fails it.
+   * - U3
+     - The trim bench took a ``hit`` left between the rails as a decision (0.83 V for a frame in a rejected variant at ff_hot sample 12, read as no hit, residual 0.10 mV against a trim about 3.4 mV off).
+     - serious
+     - A read further than a quarter of the supply from both rails is undecided. The trim bench then quits with an error, which voids the sample's figures. The channel bench counts it as a missed frame in a laser frame and a false frame in a background frame, and one in a search frame against every frame after calibration.
+     - The trim rows on 60 samples and the ``channel`` rows at every corner in {CIRUN}; copies with a node at half the supply read as ``hit`` failed as intended (failure note "Undecided hit taken as a decision").
+   * - U4
+     - In tt sample 17 the laser trials put the trip point 1.06 mV above the last search frame, more than one step of 0.46 mV.
+     - minor, with 0.44 mV left to the row
+     - The memory was the solver's: Gear at the frames' reltol of 1e-3 stepped across the StrongARM's regeneration and damped it, which left about 0.5 mV of hysteresis at out_p - out_n. The trim bench runs each strobe near balance at reltol 1e-4. The comparator itself shows 0 to 0.031 mV of hysteresis at the project's tolerance.
+     - ``strobe`` bench, hysteresis figures at every corner (no row); row ``trim_residual`` in {CIRUN}: {RESID}.
+   * - U5
+     - The CI's 202.6 and 245.5 processor minutes came from runs on a shared machine; alone on an idle machine it took 169.
+     - serious for CI
+     - The README cites only a CI run with nothing else on the machine, with its time and processor minutes.
+     - {CPU}
+   * - U6
+     - At ss, 70 C and 1.62 V with 100 nA, cal_time was 9.51 ms, set by ``f2``: the pseudo-resistors' gate bias ``vq`` charged from 11 pA through about 119 fF and arrived only 8.6 ms after the supply. The same crossing gave the smallest -16 dB signal, 50.6 mV at 1 nA.
+     - serious
+     - M_q and the pseudo-resistors at L = 1 (W = 1 and W = 6), a quarter of the gate area on the same 20 pA. Four times Iq was tried and not kept, because it upset the sinks by 8% at 1 nA.
+     - The crossing ``ss_hot_low`` in ``make crossings``: cal_time 6.04 ms at 1 nA and 100 nA, set by cal_done, and 51.3 mV at 1 nA (``signoff sim`` at revision 81d9d13); row ``cal_time`` at every corner in {CIRUN}: {CAL}.
+   * - U7
+     - ``make channel`` in a fresh clone simulated the channel and then stopped, because its plot needs Matplotlib, which nothing installed; it also rewrote a committed picture.
+     - serious
+     - The Makefile sets up ``build/venv`` with NumPy and Matplotlib pinned in ``doc/requirements.txt``; ``make channel`` and ``make sweeps`` draw under ``build/``, and ``make doc`` refreshes the committed pictures.
+     - ``make check`` (``tests/test_venv.py``) in CI; ``make channel`` in a fresh clone with an empty HOME ({CHANNEL}).
+   * - U8
+     - ``drivers.spice`` wrote one three-inverter chain fourteen times, the model bench's decks sat among the block benches, and its script opened with a summary of its code.
+     - minor
+     - One ``driver`` subcircuit (the same devices and port nodes, 71 devices), the model bench in ``model/bench``, and a one-line docstring.
+     - The ``strobe`` and ``controller`` benches print the same figures on both netlists (``signoff sim`` at tt at revision 3a5ef35 and on the new drivers); the planted fault ``gap_decode`` was regenerated for the new file.
