@@ -50,6 +50,7 @@ jestra channel: start-up, calibration, background, -16 dB and -20 dB frames
 .csparam ctrl_mpy_n = {ctrl_mpy_n}
 .csparam ctrl_mpy_n_end = {ctrl_mpy_n_end}
 .csparam ctrl_decide = {ctrl_decide}
+.csparam ctrl_delay = {ctrl_delay}
 
 * supply ramp and light
 * the background rises with the supply, because a full photocurrent at zero supply forward-biases
@@ -75,35 +76,62 @@ xdut vdd 0 pd mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 t
 set noaskquit
 run
 
-* decisions: detect holds the decision of the frame before
+* decisions: detect holds the decision of the frame before. The controller samples hit at its
+* decision edge, ctrl_delay before its outputs show that edge, and the bench reads detect after it.
+* A read further than a quarter of the supply from both rails decided nothing: it counts as a
+* false frame in a background frame and as a missed one in a laser frame. The eight search frames
+* before ncal set the trim code that every later frame uses, so an undecided read there counts
+* against every frame after calibration.
 let decided = vector(nframes)*0
+let undecided = vector(nframes)*0
 let ends = vector(nframes)*0
 let differential = v(xdut.out_p) - v(xdut.out_n)
-let frame = ncal
+let frame = ncal - 8
 while frame < nframes
-  let ta = tf0 + (frame + 1)*framelen + (ctrl_decide + 5)*tcycle
-  meas tran said find v(detect) at=$&ta
-  let decided[frame] = said gt vsupply/2
-  let te = tf0 + (frame + 1)*framelen + 0.5*tcycle
-  meas tran difference find differential at=$&te
-  let ends[frame] = difference
+  let ts = tf0 + (frame + 1)*framelen + ctrl_decide*tcycle - ctrl_delay
+  meas tran sampled find v(hit) at=$&ts
+  if (sampled gt vsupply/4)*(sampled lt 3*vsupply/4)
+    let undecided[frame] = 1
+    echo "undecided: hit at $&sampled V when the controller samples it after frame $&frame"
+  end
+  if frame ge ncal
+    let ta = tf0 + (frame + 1)*framelen + (ctrl_decide + 5)*tcycle
+    meas tran said find v(detect) at=$&ta
+    if (said gt vsupply/4)*(said lt 3*vsupply/4)
+      let undecided[frame] = 1
+      echo "undecided: detect at $&said V after frame $&frame"
+    end
+    let decided[frame] = said gt vsupply/2
+    let te = tf0 + (frame + 1)*framelen + 0.5*tcycle
+    meas tran difference find differential at=$&te
+    let ends[frame] = difference
+  end
   let frame = frame + 1
 end
+let last_search = ncal - 1
+let first_search = ncal - 8
+let undecided_reads = mean(undecided)*nframes
+if vecmax(undecided[first_search,last_search]) gt 0
+  echo "undecided: the calibration's code rests on an undecided read, so every frame after it counts as failed"
+  let undecided = undecided*0 + 1
+end
+let hits_kept = decided*(1 - undecided)
+let hits_or_undecided = decided + undecided - decided*undecided
 let first16 = ncal + nbg
 let last_bg = first16 - 1
-let false_frames = mean(decided[ncal,last_bg])*nbg
+let false_frames = mean(hits_or_undecided[ncal,last_bg])*nbg
 let background_mv = vecmax(ends[ncal,last_bg])*1e3
 let background_low_mv = vecmin(ends[ncal,last_bg])*1e3
 if n16 gt 0
   let last16 = first16 + n16 - 1
-  let missed_16db = n16 - mean(decided[first16,last16])*n16
+  let missed_16db = n16 - mean(hits_kept[first16,last16])*n16
   let signal_16db_mv = vecmin(ends[first16,last16])*1e3
   print missed_16db signal_16db_mv
 end
 if n20 gt 0
   let first20 = first16 + n16
   let last20 = first20 + n20 - 1
-  let missed_20db = n20 - mean(decided[first20,last20])*n20
+  let missed_20db = n20 - mean(hits_kept[first20,last20])*n20
   let signal_20db_mv = vecmin(ends[first20,last20])*1e3
 
 * margin over the threshold, taken as 44 nominal steps of 0.45 mV
@@ -162,7 +190,7 @@ foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 end
 
 print cal_time_ms f2_settled_ms bias_settled_ms failed code
-print false_frames resets_missed
+print false_frames resets_missed undecided_reads
 print background_mv background_low_mv tail_mv
 
 * waveforms of the integrators for the datasheet plot

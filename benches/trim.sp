@@ -96,10 +96,22 @@ let tstop = tframe + (first + 1)*framelen + tread
 stop when time gt $&tstop
 run
 
+* a read of hit further than a quarter of the supply from both rails decided nothing, and every
+* frame after it depends on it, so the run stops there with an error, which voids all its figures
 let frame = first
 while frame <= lasttrial
   let last = length(time) - 1
-  let hits[frame] = v(hit)[last] gt vsupply/2
+  let held = v(hit)[last]
+  if (held gt vsupply/4)*(held lt 3*vsupply/4)
+    let code = codes[frame]
+    if frame <= lastbit
+      echo "Error: hit undecided at $&held V in search frame $&frame (code $&code)"
+    else
+      echo "Error: hit undecided at $&held V in laser trial frame $&frame (code $&code)"
+    end
+    quit 1
+  end
+  let hits[frame] = held gt vsupply/2
   if frame <= lastbit
     if hits[frame] = 0
       let kept = codes[frame]

@@ -133,6 +133,9 @@ Laser pulse from the first trial frame
 One preset frame in the trim bench
    To pay for the model, logic and flow benches, the trim bench's preset went from three frames to one, which at 10 nA is ten times what the filter needs to charge, and the search starts in frame 1. At tt on samples 1 to 6 this saved 11 s a sample (11.8 against 13.0 processor minutes for the six) and kept every c* and the steps within 0.006 mV; the untrimmed offset moved by up to 0.23 mV and the residual after trim by up to 0.23 mV (samples 4 and 6), because the filter's bias is still rising through the search. It is used; the whole CI run's trim rows are in the README.
 
+Undecided hit taken as a decision
+   The trim bench read a decision as ``v(hit)`` above or below half the supply at the frame's end, so the 0.83 V of the rejected laser-pulse variant above (ff_hot sample 12) was read as no hit, every laser trial then tripped, and residual_mv read 0.10 mV where the trim was about 3.4 mV off. A read of ``hit`` further than a quarter of the supply from both rails, in a search frame or a laser trial, is now undecided: the bench prints an ngspice error with the frame, the code and the voltage and quits with exit status 1, which voids every figure of the run, since all of them rest on the search. A copy that reads a node at half the supply in search frame 3 ended with ``Error: hit undecided at 0.9 V in search frame 3 (code 96)``, and signoff gave the three trim rows no value at tt. The channel bench reads ``hit`` where the controller samples it (ctrl_delay before the controller's outputs show its decision edge) in every frame from the first search frame, and ``detect`` where it reads it after calibration. An undecided read counts as a false frame in a background frame and as a missed frame in a laser frame; one in a search frame counts against every frame after calibration, whose code rests on it. Each is printed, with their number as undecided_reads. Copies at tt and 10 nA that read a node at half the supply gave false_frames 1 and missed_16db 1 (``hit`` after frame 12, ``detect`` after frame 14), and missed_16db 5, missed_20db 5 and false_frames 2 for a search frame. Normal runs print the same figures as before (trim at tt samples 1 and 2, the channel at tt and 10 nA).
+
 Drawn core
 ----------
 
