@@ -11,6 +11,11 @@ strobe: latch decisions around balance, with the integrator reset at each strobe
 .csparam strobes = {strobes}
 .csparam tstart = {tstart}
 .csparam period = {period}
+.csparam tedge = {tedge}
+* the hysteresis search: strobes a frame apart, and the longest step between them
+.param hperiod=500u hstep=20u
+.csparam hperiod = {hperiod}
+.csparam hstep = {hstep}
 
 vsup vdd 0 {vdd}
 
@@ -135,5 +140,93 @@ echo "step_mv = $&step_mv"
 echo "flips = $&flips"
 echo "precharge_low_v = $&lowest"
 echo "wrong = $&wrong"
+
+* hysteresis: the input, at out_p - out_n from the balance, at which hit changes after a strobe
+* that gave a hit and after one that gave none, each found by bisection over strobes a frame apart,
+* as in the channel. Every strobe tests the search that the decision before it belongs to; once a
+* search is done, a strobe at 3 mV of the other sign passes the turn to the other one. hit is read
+* and the input changes half a microsecond after a strobe's rise, with the hold gates shut. Five
+* halvings of +/-0.75 mV leave 0.05 mV; a trip beyond that range reads as its end. The pattern's
+* sources are moved past the run's end, so that their edges set no breakpoints between strobes.
+alter vhalf dc = 0
+alter @vbig[pwl] = [ 0 0 1 0 ]
+alter @vsign[pulse] = [ 0 0 1 1u 1u 1 2 ]
+let ckw = 1u - tedge
+let rstart = tstart + 1u
+let high = 2*$level
+alter @vclk[pulse] = [ 0 $&high $&tstart $&tedge $&tedge $&ckw $&hperiod ]
+alter @vrst[pulse] = [ 0 $&high $&rstart $&tedge $&tedge $&ckw $&hperiod ]
+let x = $balance + 3m
+alter vbal dc = $&x
+let tread = tstart + 0.5u
+let tend = tstart + 14*hperiod
+stop when time gt $&tread
+tran 1u $&tend 0 $&hstep
+
+let bisections = 5
+let balance = $balance
+let level = $level
+let loh = balance - 0.75m
+let hih = balance + 0.75m
+let lom = loh
+let him = hih
+let nh = 0
+let nm = 0
+let undecided = 0
+let strobe = 0
+let last = length(time) - 1
+let prev = v(hit)[last] gt level
+while (nh + nm lt 2*bisections)*(strobe lt 13)
+  let role = 0
+  if prev
+    let x = balance - 3m
+    if nh lt bisections
+      let x = (loh + hih)/2
+      let role = 1
+    end
+  else
+    let x = balance + 3m
+    if nm lt bisections
+      let x = (lom + him)/2
+      let role = 2
+    end
+  end
+  alter vbal dc = $&x
+  let strobe = strobe + 1
+  let tread = tstart + strobe*hperiod + 0.5u
+  delete all
+  stop when time gt $&tread
+  resume
+  let last = length(time) - 1
+  let held = v(hit)[last]
+  let undecided = undecided + (held gt level/2)*(held lt 3*level/2)
+  let now = held gt level
+  if role eq 1
+    if now
+      let hih = x
+    else
+      let loh = x
+    end
+    let nh = nh + 1
+  end
+  if role eq 2
+    if now
+      let him = x
+    else
+      let lom = x
+    end
+    let nm = nm + 1
+  end
+  let prev = now
+end
+if undecided gt 0
+  echo "the hysteresis search read hit between the rails $&undecided times"
+end
+let trip_after_hit_mv = ((loh + hih)/2 - balance)*1e3
+let trip_after_miss_mv = ((lom + him)/2 - balance)*1e3
+let hysteresis_mv = trip_after_miss_mv - trip_after_hit_mv
+echo "trip_after_hit_mv = $&trip_after_hit_mv"
+echo "trip_after_miss_mv = $&trip_after_miss_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 .endc
 .end

@@ -52,7 +52,11 @@ shn hn out_n fix 0 fixture
 .csparam tframe = {tframe}
 .csparam framelen = {framelen}
 .csparam nframes = {nframes}
-.csparam tread = {(ctrl_strobe_end + 0.5)*tcycle}
+.csparam tguard = 0.5u
+.csparam twindow = 8e-9
+.csparam near = 10e-3
+.csparam tdecide = {ctrl_strobe_end*tcycle - 10n}
+.csparam ckwidth = {ctrl_strobe_end*tcycle - tedge}
 .csparam amax = {amax}
 .csparam vsupply = {vdd}
 .csparam tedge = {tedge}
@@ -63,19 +67,25 @@ shn hn out_n fix 0 fixture
 .csparam mpy_n_width = {(ctrl_mpy_n_end - ctrl_mpy_n)*tcycle - tedge}
 * the frames run at a looser tolerance, the dc readout at the project's own. Gear integration,
 * because trapezoidal steps rang on the strobe and let numerical kickback decide the latch near balance.
+* At 1e-3, Gear crosses the latch's regeneration (a time constant of about 0.25 ns) in steps of up
+* to a nanosecond and damps it, so that a decision near balance followed the decision before. Each
+* strobe with less than near (10 mV) between oa and ob runs at 1e-4 for twindow after ck's rise.
 .option reltol=1e-3 klu method=gear
-.save v(hit) v(out_p) v(out_n) v(oa) v(ob)
+.save v(hit) v(out_p) v(out_n) v(oa) v(ob) v(ck)
 .tran 10u {tframe + nframes*framelen + 2m}
 
 .control
 set noaskquit
 
 * the preset frame integrates nothing, so the steering starts with the first search frame, which
-* saves its switching edges; the preset ends with frame 0
+* saves its switching edges; the preset ends with frame 0, and its strobe, which nothing reads, is
+* left out. The laser's envelope is zero until the first laser trial, and its pulse starts there.
 let start = tframe + framelen + mpy_p_at
 alter @vmpyp[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_p_width $&period ]
 let start = tframe + framelen + mpy_n_at
 alter @vmpyn[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&mpy_n_width $&period ]
+let start = tframe + 2*framelen
+alter @vclk[pulse] = [ 0 $&vsupply $&start $&tedge $&tedge $&ckwidth $&framelen ]
 let release = tframe + framelen
 let released = release + tedge
 alter @vpre[pwl] = [ 0 $&vsupply $&release $&vsupply $&released 0 ]
@@ -92,18 +102,42 @@ let kept = 0
 let low = 0
 let high = amax
 alter vcode dc = 128
-let tstop = tframe + (first + 1)*framelen + tread
-stop when time gt $&tstop
+let start = tframe + (lastbit + 1)*framelen
+let width = period/2 - 20n
+alter @vlaser[pulse] = [ 0 $&vsupply $&start 20n 20n $&width $&period ]
+let cklev = 0.9*vsupply
+let tstrobe = tframe + (first + 1)*framelen - tguard
+stop when time gt $&tstrobe
 run
 
-* a read of hit further than a quarter of the supply from both rails decided nothing, and every
-* frame after it depends on it, so the run stops there with an error, which voids all its figures
+* each frame's strobe, with its window. Its decision is read just before the strobe falls, with the
+* hold gates long shut (the strobe bench checks that hit holds through the fall), and the next code
+* goes in there, where the fall's edges already cut the steps. A read of hit further than a quarter
+* of the supply from both rails decided nothing, and every frame after it depends on it, so the run
+* stops there with an error, which voids all its figures.
 let frame = first
 while frame <= lasttrial
+  delete all
+  let last = length(time) - 1
+  if abs(v(oa)[last] - v(ob)[last]) lt near
+    stop when v(ck) gt $&cklev
+    resume
+    option reltol=1e-4
+    delete all
+    let last = length(time) - 1
+    let twindow_end = time[last] + twindow
+    stop when time gt $&twindow_end
+    resume
+    option reltol=1e-3
+    delete all
+  end
+  let tstop = tframe + (frame + 1)*framelen + tdecide
+  stop when time gt $&tstop
+  resume
   let last = length(time) - 1
   let held = v(hit)[last]
+  let code = codes[frame]
   if (held gt vsupply/4)*(held lt 3*vsupply/4)
-    let code = codes[frame]
     if frame <= lastbit
       echo "Error: hit undecided at $&held V in search frame $&frame (code $&code)"
     else
@@ -134,8 +168,8 @@ while frame <= lasttrial
     alter vcode dc = codes[next]
     alter venv dc = amps[next]
     delete all
-    let tstop = tframe + (next + 1)*framelen + tread
-    stop when time gt $&tstop
+    let tstrobe = tframe + (next + 1)*framelen - tguard
+    stop when time gt $&tstrobe
     resume
   end
   let frame = frame + 1

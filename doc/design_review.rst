@@ -80,8 +80,8 @@ The architecture was reviewed against the specification by reading and hand calc
    * - T1
      - The comparator changed its decision as the strobe fell. In trim sample 18 at tt the strobe of code 96 left ``outb`` at 1.12 V and ``outa`` at 0.70 V with ``hit`` set, and the search ended 9 codes off, 4.16 mV after trim. The review traced it to the small precharge devices of the inner nodes. The waveforms show ``ck`` still high at that step: a time step across the strobe's fall was rejected at the frames' reltol of 1e-3 and the retry restarted the StrongARM in its other state while the hold gates were open. Trapezoidal steps also rang on the strobe and let numerical kickback decide strobes near balance (tt samples 2 and 9, up to 1.6 mV after trim).
      - serious
-     - The hold gates are open only from the rise of ``ck`` until ``shut``, ``ck`` delayed 30 to 47 ns, so nothing at the strobe's fall reaches ``hit``. The channel and trim benches integrate with Gear.
-     - ``strobe`` bench, rows ``latch_flips`` and ``latch_decisions`` (max 0) at every corner; the trim rows on 60 complete samples; the planted fault ``latch_window``.
+     - The hold gates are open only from the rise of ``ck`` until ``shut``, ``ck`` delayed 30 to 47 ns, so nothing at the strobe's fall reaches ``hit``. The channel and trim benches integrate with Gear. At the frames' reltol of 1e-3 Gear damped the StrongARM's regeneration, which gave the trim search's decisions a memory of about 0.5 mV at out_p - out_n (tt sample 17, 1.06 mV after trim), so the trim bench runs each strobe within 10 mV of balance at the latch's input at 1e-4, and a read of ``hit`` between the rails fails the run.
+     - ``strobe`` bench, rows ``latch_flips`` and ``latch_decisions`` (max 0) at every corner, and its hysteresis figures (no row); the trim rows on 60 complete samples; the planted fault ``latch_window``.
    * - T2
      - A dark pixel inverts. With no background and a return of 0.16 nA the frame-end difference is negative (-42.9 mV at tt on the extracted core, 5 of 5 frames missed; a return of 16 nA gives 71.2 mV), because the copier's diode and ``sub`` on their picoampere floor lag the modulation by more than 90 degrees.
      - serious, outside the specification's rows

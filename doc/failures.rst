@@ -128,13 +128,22 @@ Three readings a carry
    Reading the next code at the Newton point, without a reading of the code itself there, saved 8% of the readout's time points, but the step of the carry at 63 moved by 0.022 mV at tt sample 17. Every carry with a step keeps its four readings.
 
 Laser pulse from the first trial frame
-   The laser's envelope is zero before the first laser trial, so a laser pulse that starts there removes the laser's edges from eleven frames and saved 6 to 7% of the frames' time points. At ff_hot sample 12 the search then ended at 136 in place of 128, although every frame-end difference agreed within 6 uV. At the strobe that decides bit 3, oa stood 24 mV above ob, and a time step of 2.9 ns that ended 36 ns after the strobe, while the hold gates close, left ``hit`` at 0.83 V between the rails. It stayed there until the next strobe and was read as 0. Every laser trial then tripped, so the residual read 0.10 mV, while the balance of code 136 lay 3.4 mV below the frame-end difference. The laser pulse still runs from the first frame.
+   The laser's envelope is zero before the first laser trial, so a laser pulse that starts there removes the laser's edges from eleven frames and saved 6 to 7% of the frames' time points. At ff_hot sample 12 the search then ended at 136 in place of 128, although every frame-end difference agreed within 6 uV. At the strobe that decides bit 3, oa stood 24 mV above ob, and a time step of 2.9 ns that ended 36 ns after the strobe, while the hold gates close, left ``hit`` at 0.83 V between the rails. It stayed there until the next strobe and was read as 0. Every laser trial then tripped, so the residual read 0.10 mV, while the balance of code 136 lay 3.4 mV below the frame-end difference. The laser pulse kept running from the first frame until the strobes near balance ran at reltol 1e-4 (Latch decisions damped by Gear, below); it now starts with the first laser trial, and ff_hot sample 12 ends at 128, as with the laser from the first frame, with no read of ``hit`` between the rails.
 
 One preset frame in the trim bench
    To pay for the model, logic and flow benches, the trim bench's preset went from three frames to one, which at 10 nA is ten times what the filter needs to charge, and the search starts in frame 1. At tt on samples 1 to 6 this saved 11 s a sample (11.8 against 13.0 processor minutes for the six) and kept every c* and the steps within 0.006 mV; the untrimmed offset moved by up to 0.23 mV and the residual after trim by up to 0.23 mV (samples 4 and 6), because the filter's bias is still rising through the search. It is used; the whole CI run's trim rows are in the README.
 
 Undecided hit taken as a decision
    The trim bench read a decision as ``v(hit)`` above or below half the supply at the frame's end, so the 0.83 V of the rejected laser-pulse variant above (ff_hot sample 12) was read as no hit, every laser trial then tripped, and residual_mv read 0.10 mV where the trim was about 3.4 mV off. A read of ``hit`` further than a quarter of the supply from both rails, in a search frame or a laser trial, is now undecided: the bench prints an ngspice error with the frame, the code and the voltage and quits with exit status 1, which voids every figure of the run, since all of them rest on the search. A copy that reads a node at half the supply in search frame 3 ended with ``Error: hit undecided at 0.9 V in search frame 3 (code 96)``, and signoff gave the three trim rows no value at tt. The channel bench reads ``hit`` where the controller samples it (ctrl_delay before the controller's outputs show its decision edge) in every frame from the first search frame, and ``detect`` where it reads it after calibration. An undecided read counts as a false frame in a background frame and as a missed frame in a laser frame; one in a search frame counts against every frame after calibration, whose code rests on it. Each is printed, with their number as undecided_reads. Copies at tt and 10 nA that read a node at half the supply gave false_frames 1 and missed_16db 1 (``hit`` after frame 12, ``detect`` after frame 14), and missed_16db 5, missed_20db 5 and false_frames 2 for a search frame. Normal runs print the same figures as before (trim at tt samples 1 and 2, the channel at tt and 10 nA).
+
+Latch decisions damped by Gear in the trim frames
+   In the CI run at 61e622f trim sample 17 at tt (seed 17) ended the search at c* = 137, with steps of 0.46 mV near it, yet the laser trials put the trip point 1.06 mV above the last search frame (0.95 to 1.17 mV), more than one step. Neither the integrators nor the preamplifier differed between the search and the trials: the frame-end difference at rest stayed at -0.417 mV within 2 uV over frames 5 to 8, the integrators' common mode at 1.3370 V in every frame, and the preamplifier's at 0.7042 V. At the latch's own input (``oa - ob`` 10 ns before the strobe) the trip moved with the decision before: after a hit the latch gave a hit at -0.26 mV (code 138) and none at -2.50 mV (code 137); after no hit it gave none at +2.13 mV and a hit at +4.40 mV (the first two laser trials). With the preamplifier's gain of 4.9 that is a memory of at least 0.49 mV at out_p - out_n.
+
+   The memory is the solver's. The same sample with the frames at reltol 1e-4 ends at c* = 138 with 0.11 mV after trim (189 s against 83 s of processor time). The ``strobe`` bench's new hysteresis search, strobes 500 us apart, finds 0.047 mV at tt and 0 at ss_cold and ff_hot at the project's tolerance (trapezoidal, reltol 1e-4; it resolves 0.047 mV). Finer searches of the same kind (0.016 to 0.031 mV) found 0.031 mV at tt, 0 at tt for mismatch seeds 5 and 17, and 0 with trapezoidal integration at 1e-3, but 0.31 to 0.53 mV with Gear at 1e-3, the frames' setting. Gear at 1e-3 crosses the StrongARM's regeneration, whose difference grows by e in about 0.25 ns, in steps of 150 to 1000 ps (27 time points in the first 60 ns of a strobe, against 110 points in steps of 5 to 50 ps at 1e-4). With steps of more than about a time constant the integration formulas no longer follow a growing mode (backward Euler, which restarts each breakpoint, damps it beyond two time constants; second-order Gear flips its sign between 1.5 and 4 and damps it beyond), so near balance the decision was left to what the previous decision had left in the latch. Tightening only Newton's tolerance (reltol 1e-4 with trtol 70, the time steps of 1e-3) left 0.38 mV, so it is the step length.
+
+   The trim bench now runs each strobe with less than 10 mV between ``oa`` and ``ob`` (four times the damped band of about 2.5 mV there) at reltol 1e-4, from ``ck``'s rise through 0.9 of the supply for 8 ns, which covers the regeneration at every corner, and the rest of the frames at 1e-3. Sample 17 then ends at c* = 138 with 0.35 mV after trim, and its decisions agree with one trip between +0.85 and +2.02 mV at the latch's input whatever came before. A window from 0.5 us before the strobe to the read 1.5 us after it cost 20 to 26% more processor time, and one of 100 ns 9%. The resolved regeneration takes about 60 time points a strobe, and three changes pay for it: the laser pulse starts with the first laser trial (the envelope is zero before it), the strobe of the preset frame, which nothing reads, is left out, and each decision is read just before the strobe falls, 1 us after its rise and long after the hold gates shut, with the next code set there, where the fall already cuts the steps. The read before the fall also keeps out a second numerical failure: at ff_hot samples 7 and 8 the search had ended at 192 and 160, 56 and 28 codes from 136 and 132, because the set-reset latch itself flipped in the first step after the breakpoint of the strobe's fall (sample 7, the strobe of code 192 with ``oa`` 173 mV above ``ob``: ``hit`` went from 1.98 V to 0.04 V in one step of 0.56 ns, with both set inputs low and the hold gates shut). Those two samples had made the untrimmed offset's sigma at ff_hot 0.073 of the range; it is now 0.048. On tt samples 2 and 17, ss_cold sample 12 and ff_hot sample 12 a run takes 1.8 to 2.6% fewer time points than before and between 0.9% fewer and 0.7% more Newton iterations, which set its processor time. The ``channel`` bench strobes with the same solver settings and its controller samples ``hit`` after the fall, so its calibration may end a code off through the damping, which its rows, with 50 mV and more of margin, do not feel, and a flip of the hold latch at a fall would cost a frame; none showed in its rows.
+
+   The hysteresis search first spent 2.6 times the bench's former time, because the strobe pattern's sign source set breakpoints every 16 us through the 500 us between strobes; its edges are now moved past the run's end. A step limit of 100 us between the strobes in place of 20 us gave trips of -0.73 to +0.73 mV and hysteresis figures of -0.30 to 1.34 mV, because trapezoidal steps that long left the held inputs ringing at the strobes; 20 us agrees with 4 us. With five halvings the bench takes about twice its former time (56 s against 26 s at tt on a loaded machine).
 
 Drawn core
 ----------

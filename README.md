@@ -52,6 +52,8 @@ All figures below come from one CI run (`.ci/run`, which calls `make test`) in a
 | Planted faults `latch_window` (circuit), `pair_drains` (layout) and `mpy_n_window` (logic) | caught | caught | every corner; LVS; logic bench | |
 | Planted fault `gap_decode` (circuit, for the model) | caught | not judged, open | | model |
 
+Since that run the trim bench fails a run that reads `hit` between the rails, and runs each strobe within 10 mV of balance at the latch's input at reltol 1e-4, because Gear at the frames' reltol of 1e-3 damped the latch's regeneration and gave its decisions a memory of about 0.5 mV (`doc/failures.rst`, Latch decisions damped by Gear in the trim frames). With that bench (`signoff sim` of the 60 samples on branch `hit`, outside CI) tt sample 17, the 1.06 mV above, ends 0.35 mV after trim, and the worst residual is 0.53 mV at tt (0.45 mV at ss_cold, 0.49 mV at ff_hot); the largest step is unchanged at 0.81 mV, and the untrimmed offset's sigma at ff_hot falls from 0.073 to 0.048 of the range, as two samples there no longer end the search 28 and 56 codes off. The `strobe` bench now also prints the comparator's hysteresis, referred to out_p - out_n: 0.047 mV at tt and 0 at ss_cold and ff_hot, to the 0.047 mV that its search resolves; no row reads it.
+
 The settling loss misses its 15% by 1.4 to 1.7 points on the extracted core (13.0 to 13.4% on the schematic) and stands open in `signoff/pending` with its attempts. The model's agreement with the transistors misses its 10% at tt (10.3%, at 1 nA) and at ff_hot (23.8%), where the steering switches leak about 190 pA at 70 C and the model has no leakage; it stands open with its attempts, and so the planted fault `gap_decode` cannot be judged by signoff; run by hand at tt on a copy with its patch (`signoff sim` of the model bench at revision 61e622f), the model misses the faulty transistors by 3.4e5% at 10 nA. The project's own findings outside the specification's rows stand open too. Three of them come from runs outside CI, at revision 4ca0fc8 for the first two and 0650824 for the third, each on the extracted core, whose circuits this revision keeps: a dark pixel (a return of 0.16 nA with no background misses 5 of 5 frames at -42.9 mV; a return of 16 nA gives 71.2 mV, `make cases`), a background step after calibration (halving gives one false frame at 1 nA, +26.4 mV, and at 100 nA, +43.9 mV; doubling at 10 nA gives -30.0 mV, `make cases`), and the copier margin at the crossings of passives against transistors (90.3 mV and 96.8 mV at 100 nA, `make crossings`). A laser of ten times the background at 10 nA is detected in every frame (588 mV, `make cases`). The datasheet holds the crossings' table and the model's records (`make sweeps`).
 
 That CI run took 1743 s (29.1 minutes) on this machine's 8 cores and 202.6 processor minutes in all (12,060 s user and 97 s system, the simulators included), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel. Of that, the 60 trim samples took about 138 processor minutes (122, 151 and 139 s a sample at tt, ss_cold and ff_hot), the nine channel runs about 51, the model bench about 6 and its planted fault about 2, and the controller's flow about 3. The total is over its 180 processor minutes and stands open in `signoff/pending` (`cpu_per_run`). The machine is shared, and the same decks ran 10 to 20% slower in this run than at revision 4ca0fc8 (a trim sample at tt took 122 s against 103 s, though it now runs two frames fewer). A second CI run at revision 218ff57, which differs from 61e622f only in documents, open items and one variable's name, gave every figure unchanged and took 2070 s and 245.5 processor minutes (a trim sample at tt 133 s, at ss_cold 177 s), so the load of the machine moves the total by a fifth.
