@@ -86,7 +86,7 @@ The trim DAC moves the comparator's balance in steps that are referred here to t
 Results
 -------
 
-The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone with an empty HOME at revision 61e622f. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics; "model" means the real-number model with its parameters from those netlists at the same corner.
+The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone with an empty HOME at revision a10f94f, with nothing else running on the machine. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics; "model" means the real-number model with its parameters from those netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Frame-end signal at -16 dB, smallest
      -
-     - 72.5 mV (83.9 mV at tt)
+     - 71.6 mV (83.6 mV at tt)
      - ss_cold, 1 nA
      - extracted core
    * - False frames in ten background frames
@@ -113,17 +113,17 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Missed -20 dB frames (stretch)
      - 0
-     - 0, smallest signal 49.6 mV
+     - 0, smallest signal 47.8 mV
      - every corner
      - extracted core
    * - Calibration time from vdd at 1.62 V
      - 10 ms
-     - 6.04 ms, 7.16 ms worst
-     - tt; ss_cold at 100 nA
+     - 6.04 ms, set by cal_done
+     - every corner and background
      - extracted core
    * - Pair tail drain voltage at 1 nA
      - 220 mV
-     - 271.8 mV
+     - 271.2 mV
      - ff_hot
      - extracted core
    * - Missing resets, strobes and steering edges
@@ -133,7 +133,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Filter corner
      - 100 Hz to 1 kHz
-     - 235.5 Hz to 332.5 Hz
+     - 176.1 Hz to 330.9 Hz
      - every corner, 1 nA and 100 nA
      - extracted core
    * - Copier margin over 4 UT
@@ -143,23 +143,28 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Signal lost to front-end settling at 1 nA
      - 15%
-     - 16.35%, 16.54%, 16.68% (open)
+     - 16.10%, 16.29%, 16.80% (open)
      - tt, ss_cold, ff_hot
+     - extracted core
+   * - Integrator droop with the steering off, as a current
+     - 20 pA
+     - 3.44 pA (0.007 pA at tt, 0.003 pA at ss_cold)
+     - ff_hot
      - extracted core
    * - Largest trim step
      - 1 mV
-     - 0.81 mV
+     - 0.79 mV
      - ss_cold, 60 samples
      - extracted core
    * - Untrimmed offset over trim range, sigma
      - 0.25
-     - 0.073
-     - ff_hot
+     - 0.031
+     - ss_cold
      - extracted core
    * - Offset after trim
      - 1.5 mV
-     - 1.06 mV
-     - tt, 60 samples
+     - 0.59 mV
+     - ff_hot, 60 samples
      - extracted core
    * - Changes of ``hit`` after the strobe falls
      - 0
@@ -169,6 +174,11 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
    * - Wrong latch decisions at half a trim step
      - 0
      - 0
+     - every corner
+     - schematic latch
+   * - Comparator hysteresis, referred to out_p - out_n (no row)
+     -
+     - 0.047 mV at tt, 0 at ss_cold and ff_hot, to the 0.047 mV that the search resolves
      - every corner
      - schematic latch
    * - Supply current, photocurrent excluded
@@ -193,12 +203,12 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - schematic copier
    * - 20 kHz light of the same amplitude over the 10 kHz output
      - 0.05
-     - 0.035 (0.030 at tt, 0.024 at ss_cold)
-     - ff_hot
+     - 0.024 (0.018 at ss_cold)
+     - tt and ff_hot
      - model
    * - Model against transistors, -16 dB frame signal, worst of 1, 10, 100 nA
      - 10%
-     - 10.3%, 9.6%, 23.8%: missed, open
+     - 3.9%, 3.2%, 1.4%
      - tt, ss_cold, ff_hot
      - model and extracted core
    * - Failures of the controller's self-checking bench
@@ -223,7 +233,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - OpenROAD flow
    * - Frame noise at the integrators (estimate from .noise)
      -
-     - 2.39, 0.97 and 0.69 mV rms at 1, 10 and 100 nA
+     - 2.39, 0.96 and 0.69 mV rms at 1, 10 and 100 nA
      - tt
      - extracted core
 
@@ -299,7 +309,43 @@ Beyond the three corners, each block's shortest bench and the channel were run o
      - 0
      - ss_cold_high, ff_hot_low
 
-The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L = 1, failure note "Filter bias rising for 8 ms at ss and 70 C"), and ``make crossings`` now also runs slow and hot at low supply (ss_hot_low: ss, 70 C, 1.62 V, high R and C), where the filter settles last. With the redrawn filter the block benches at the five crossings give a filter corner of 133.4 Hz (ss_hot_low, 100 nA) to 351.4 Hz (ss_cold_fast_rc, 1 nA) and a settling loss of 15.0 to 21.5% (ss_hot_low), and the channel at ss_hot_low calibrates in 6.04 ms at 1 nA and 100 nA, set by cal_done, with a smallest -16 dB signal of 51.3 mV at 1 nA; the other figures in the table are those of revision 0650824.
+The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L = 1, failure note "Filter bias rising for 8 ms at ss and 70 C"), and ``make crossings`` now also runs slow and hot at low supply (ss_hot_low: ss, 70 C, 1.62 V, high R and C), where the filter settles last. The figures of the redrawn filter at that crossing come from ``signoff sim`` of the block benches and the channel at revision 81d9d13 on the extracted core. With the redrawn filter the block benches at all five crossings give a filter corner of 133.4 Hz (ss_hot_low, 100 nA) to 351.4 Hz (ss_cold_fast_rc, 1 nA) and a settling loss of 15.0 to 21.5% (ss_hot_low) at the same revision; the other figures in the table above are those of revision 0650824.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row), ss_hot_low
+     - Limit
+     - 1 nA
+     - 100 nA
+   * - Missed -16 dB frames, false frames (detect, no_false)
+     - 0
+     - 0, 0
+     - 0, 0
+   * - Missed -20 dB frames (stretch_20db)
+     - 0
+     - 0
+     - 0
+   * - Frame-end signal at -16 dB, smallest
+     -
+     - 51.3 mV
+     - 61.2 mV
+   * - Calibration time (cal_time)
+     - 10 ms
+     - 6.04 ms (``f2`` settled at 1.53 ms)
+     - 6.04 ms (``f2`` settled at 2.53 ms; 9.51 ms before the redraw)
+   * - Filter corner (lpf_corner)
+     - 100 Hz to 1 kHz
+     - 161.4 Hz
+     - 133.4 Hz
+   * - Copier margin over 4 UT (copier_margin)
+     - 100 mV
+     -
+     - 120.0 mV
+   * - Settling loss (settling_loss)
+     - 15%
+     - 21.5%, missed as at the corners
+     -
 
 The copier's margin falls under its row at the crossings of passives against transistors because the vcp replica's current follows the bias resistor while the copier's current does not; it is listed in ``signoff/pending`` (``crossing_copier_margin``).
 
@@ -329,16 +375,20 @@ Block          Equations
 copier         ``pd`` carries the input diode's current I_in = I_s exp((vdd - V_pd) / (n_pd UT));
                each copy is a I_in
 log nodes      ``pd``, ``sub``, ``vbl`` and ``vls`` are solved together, C dV/dt = J(V), with the
-               capacitance matrix C and diodes I = I_s exp((V_g / n - V_s) / UT), so each
-               node's time constant follows C n UT / I; the matrix carries the copy's lag
+               capacitance matrix C and diodes I = I_s exp((V_g / n - k V_s) / UT), k below
+               1 for the log diodes, so each node's time constant follows C n UT / I; the
+               matrix carries the copy's lag
 filter         the log of the copy through the ladder G-C0-G-C1, G = 6 Iq / UT, shorted in
                preset; the sinks take s and g times the exponential of its output
 pair           I_a / I_b = (I_log / I_bl)^(n_log / n_pair), with I_a + I_b the tail current,
                which falls with the integrators' level; the branch steered onto the lower
                capacitor loses current as exp(k (V_da - V_db))
-integrators    C2 and C3 reset to vdd, discharged by their branch in MPY+ and MPY- with each
-               window's charge and the drivers' edge delays; the drains' steps pull on
-               ``sub`` and ``vbl`` through their gate-drain capacitance
+integrators    C2 and C3 reset to vdd, with their coupling C_pn, discharged by their branch in
+               MPY+ and MPY- with each window's charge and the drivers' edge delays; each
+               window's start takes c_edge (V_self - V_other) from either; the off switches
+               leak i_leak, from the higher integrator into the lower one's branch in a
+               window; the drains' steps pull on ``sub`` and ``vbl`` through their
+               gate-drain capacitance
 comparator     latch input = A (out_p - out_n) + offset + DAC(code), the DAC as seven
                segments and five binary bits; ``hit`` is the sign at the strobe
 ============== ==========================================================================
@@ -352,16 +402,16 @@ The ``model`` bench takes every parameter at its corner from simulations of the 
      - Model against transistors, worst of 1, 10, 100 nA
      - 20 kHz over 10 kHz
    * - tt
-     - 10.3% (1 nA; 3.8% at 10 nA, -2.8% at 100 nA)
-     - 0.030
-   * - ss_cold
-     - 9.6% (1 nA; 1.5% at 10 nA, -6.6% at 100 nA)
+     - 3.9% (1 nA, +3.9%; 10 nA, +2.2%; 100 nA, +2.4%)
      - 0.024
+   * - ss_cold
+     - 3.2% (1 nA, +3.2%; 10 nA, +1.4%; 100 nA, +1.3%)
+     - 0.018
    * - ff_hot
-     - 23.8% (1 nA; 17.8% at 10 nA, 11.5% at 100 nA)
-     - 0.035
+     - 1.4% (1 nA, +0.7%; 10 nA, -1.4%; 100 nA, -0.9%)
+     - 0.024
 
-The figures come from the CI run at revision 61e622f. The model reads high at 1 nA at every corner, and 12 to 24% high at ff_hot at every background: at 70 C the minimum-length steering switches leak about 190 pA, the off switch of each branch joins the other integrator to it, and the model has no leakage. The agreement row stands open with its attempts (failure notes, section Real-number model).
+The figures come from the CI run at revision a10f94f; a positive error means that the model reads high. Besides the blocks above, the model carries the coupling between the two integrating capacitors (21.8 fF), the off switches' leakage from the ``leakage`` deck at its corner (3.4 pA at ff_hot, picoamperes' thousandths elsewhere), and a charge c_edge (V_self - V_other) that each window's start takes from either integrator, 5.2 fF to 6.1 fF, measured in a dark frame of the 10 nA run whose integrators a fixture sets 80 mV apart; the comparison frame is not used for any parameter. The error that remains comes from how the integrators' common charge is split. A transistor run of the 1 nA frames at tt, set beside the model window by window (outside CI, on the CI run's netlists and parameters), shows the model's charge in the middle of each window 5.4% above the transistors' in the first period and 1.1% above in the last, and its difference high by about as much (7.4% to 0.9%), while the window starts agree within 0.3 mV. The transistors' tail current hardly moves with the integrators' level in mid-window, and the total charge of a window falls with the level because each window's start takes less as the integrators near the dump node. The model puts the whole fall into the tail current (about 11% per volt), so its tail is too high early in the frame. Under the planted fault ``gap_decode`` the model misses the transistors by 2.9e5% to 4.3e5% at 10 nA, at every corner.
 
 The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 570e1be, ``model/bench/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA, -30 dB at 10 nA and -31 dB at 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
 
@@ -405,7 +455,7 @@ lpf          M_nd four units of W = 2, L = 8; sinks three and one unit, cascoded
              MIM squares
 logstage     M_log and M_bl lvt W = 2, L = 1; lift diode W = 1, L = 8; 20 pA floor
              mirror; 80 fF on ``vbl`` for the baseline's phase advance
-integrator   pair lvt W = 2, L = 1 matched to M_log; PMOS steering, dump and reset
+integrator   pair lvt W = 2, L = 1 matched to M_log; hvt PMOS steering, dump and reset
              switches; C2 and C3 each four interleaved 11.18 um MIM units (1 pF)
 follower     NMOS W = 2, L = 4 on 0.25 uA sinks
 preamp       PMOS pair W = 40, L = 0.5 with 325 kohm degeneration, 0.5 uA tail, gain about 6

@@ -85,13 +85,13 @@ The architecture was reviewed against the specification by reading and hand calc
    * - T2
      - A dark pixel inverts. With no background and a return of 0.16 nA the frame-end difference is negative (-42.9 mV at tt on the extracted core, 5 of 5 frames missed; a return of 16 nA gives 71.2 mV), because the copier's diode and ``sub`` on their picoampere floor lag the modulation by more than 90 degrees.
      - serious, outside the specification's rows
-     - None in this revision; a pedestal current at the copier's input that the filter removes like background is the candidate. Listed as open with its figures.
-     - Dark-pixel case (mode 1) of the ``channel`` bench at returns of 0.16 nA and 16 nA, run by ``make cases`` outside CI; listed in ``signoff/pending``.
+     - None. A fixed pedestal current at the copier's input cannot mend it inside the 1 nA budget, because the filter removes three quarters of it and lifting the pole at ``sub`` to 30 kHz takes about 1.2 nA, which would halve the 1 nA signal at ss_cold. The datasheet states the dark pixel as a limit below the 1 nA range; a pedestal that shrinks as the background grows is later work.
+     - Dark-pixel case (mode 1) of the ``channel`` bench at returns of 0.16 nA and 16 nA, ``make cases`` outside CI (-43.0 mV and 5 of 5 frames missed, 71.8 mV, at revision 570e1be); listed in ``signoff/pending``.
    * - T3
      - A background step of either sign reads as a laser or as its absence. A halving after calibration gives a positive frame-end difference and a false frame: +26.4 mV at 1 nA and +43.9 mV at 100 nA, one false frame each, at tt on the extracted core; a doubling at 10 nA gives down to -30.0 mV.
      - serious, outside the specification's rows
-     - None in this revision. Listed as open with its figures.
-     - Halving (mode 4) at 1 nA and 100 nA and doubling (mode 3) at 10 nA of the ``channel`` bench, run by ``make cases`` outside CI; listed in ``signoff/pending``.
+     - None. Within one frame a step in the last window cannot be told from the laser; the datasheet states it as a limit of the channel.
+     - Halving (mode 4) at 1 nA and 100 nA and doubling (mode 3) at 10 nA of the ``channel`` bench, ``make cases`` outside CI (+26.6 mV and +44.5 mV with one false frame each, -29.7 mV, at revision 570e1be); listed in ``signoff/pending``.
    * - T4
      - Four drawn leaves under a schematic ``core`` would leave the wiring of ``sub``, ``vbl`` and ``f2`` out of every netlist, and a crossed ``sub`` and ``vbl`` at the integrator would pass DRC, LVS and every row.
      - serious
@@ -106,7 +106,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - The model had no pole at ``sub`` and ``vbl``. With only the pole on ``pd`` it lost 11% at 1 nA where the transistors lost 25 to 28%, so it read about 21% high there while agreeing within 1% at 10 nA.
      - serious
      - The model solves ``pd``, ``sub``, ``vbl`` and ``vls`` together, with their capacitance matrix from small-signal injections on the extracted core and each diode's conductance following its current; the pair's drain pull, the window charges and the tail's fall with the integrators' level come from the transistors too. The agreement figure is the worst of 1, 10 and 100 nA.
-     - Row ``model_agreement`` of the ``model`` bench at every corner. It is not met: the model reads up to about 10% high at tt and ss_cold and 12 to 24% high at ff_hot, where the steering switches leak and the model has no leakage (failure notes, section Real-number model); listed in ``signoff/pending``.
+     - Row ``model_agreement`` of the ``model`` bench at every corner, met since U1 and U2: 3.9%, 3.2% and 1.4% at tt, ss_cold and ff_hot in the CI run at revision a10f94f.
    * - T7
      - A model fault in the drivers could not be caught. The two windows are exactly one 20 kHz period apart, so only a difference in their charge leaks, and a driver slip moves the ratio by nanoseconds' worth.
      - serious
@@ -116,7 +116,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - CI had about 10% of headroom before the extracted core, with a trim sample near 3 CPU-minutes and a channel run near 5.
      - serious for CI
      - KLU in the channel and trim benches, a 10 us step limit in the trim frames, steering off in the trim bench's preset frames and readout, no settling frame and three laser trials in the trim bench, and the cases outside the specification's rows moved to ``make cases``. One extracted channel run was timed at 6.8 processor minutes before the targets were fixed.
-     - The CI time and processor time in the README: the CI run at revision 61e622f, with the model, logic and flow benches, took 29.1 minutes on 8 cores and 202.6 processor minutes, over the 180; listed in ``signoff/pending`` (``cpu_per_run``) with the attempts since.
+     - The CI time and processor time in the README: the CI run at revision a10f94f, alone on the machine, took 22.7 minutes on 8 cores and 162.1 processor minutes (see U5).
    * - T9
      - The crossings of the ranges were misnamed, and fast and hot at low supply had no run.
      - minor
@@ -126,37 +126,37 @@ The architecture was reviewed against the specification by reading and hand calc
      - The minimum-length steering and dump switches leaked about 190 pA each at ff_hot against the 2 nA tail (162 pA per integrator on the ``leakage`` bench), so the higher integrator fed the lower one's branch and the frame signal shrank by 12 to 24%.
      - serious
      - The six switches are hvt devices of the same size, which leak 3.4 pA per integrator at ff_hot, and the drawn core keeps its floorplan. The model carries the leakage that remains, from the ``leakage`` deck run by the model bench at its corner.
-     - Row ``leakage`` (max 20 pA, 1% of the tail) of the ``leakage`` bench at every corner: {LEAK}.
+     - Row ``leakage`` (max 20 pA, 1% of the tail) of the ``leakage`` bench at every corner: 3.44 pA at ff_hot, 0.007 pA at tt and 0.003 pA at ss_cold in the CI run at revision a10f94f (162 pA at ff_hot with the former switches, ``signoff sim`` at revision 3a5ef35).
    * - U2
      - The model's agreement missed its 10% at tt (10.3%) and ff_hot (23.8%), so signoff could not judge the planted fault ``gap_decode``.
      - serious
      - Besides the leakage (U1): the coupling of 21.8 fF between the interleaved integrating capacitors, a source factor for the log diodes, and the charge that each window's start takes from either integrator, measured in a held frame of the model bench's own (failure notes, section Real-number model). The gross check at 10 nA comes before that frame is read, so a fault that breaks it still gives a figure.
-     - Row ``model_agreement`` at every corner: {MODEL}. The planted fault ``gap_decode`` fails it.
+     - Row ``model_agreement`` at every corner: 3.9% (tt), 3.2% (ss_cold) and 1.4% (ff_hot) in the CI run at revision a10f94f; under the fault 2.9e5% to 4.3e5%. The planted fault ``gap_decode`` fails it.
    * - U3
      - The trim bench took a ``hit`` left between the rails as a decision (0.83 V for a frame in a rejected variant at ff_hot sample 12, read as no hit, residual 0.10 mV against a trim about 3.4 mV off).
      - serious
      - A read further than a quarter of the supply from both rails is undecided. The trim bench then quits with an error, which voids the sample's figures. The channel bench counts it as a missed frame in a laser frame and a false frame in a background frame, and one in a search frame against every frame after calibration.
-     - The trim rows on 60 samples and the ``channel`` rows at every corner in {CIRUN}; copies with a node at half the supply read as ``hit`` failed as intended (failure note "Undecided hit taken as a decision").
+     - The trim rows on 60 samples and the ``channel`` rows at every corner in the CI run at revision a10f94f; copies with a node at half the supply read as ``hit`` failed as intended (failure note "Undecided hit taken as a decision").
    * - U4
      - In tt sample 17 the laser trials put the trip point 1.06 mV above the last search frame, more than one step of 0.46 mV.
      - minor, with 0.44 mV left to the row
      - The memory was the solver's: Gear at the frames' reltol of 1e-3 stepped across the StrongARM's regeneration and damped it, which left about 0.5 mV of hysteresis at out_p - out_n. The trim bench runs each strobe near balance at reltol 1e-4. The comparator itself shows 0 to 0.031 mV of hysteresis at the project's tolerance.
-     - ``strobe`` bench, hysteresis figures at every corner (no row); row ``trim_residual`` in {CIRUN}: {RESID}.
+     - ``strobe`` bench, hysteresis figures at every corner (no row); row ``trim_residual`` in the CI run at revision a10f94f: 0.59 mV at worst (ff_hot sample 1), and 0.10 mV in tt sample 17.
    * - U5
      - The CI's 202.6 and 245.5 processor minutes came from runs on a shared machine; alone on an idle machine it took 169.
      - serious for CI
      - The README cites only a CI run with nothing else on the machine, with its time and processor minutes.
-     - {CPU}
+     - The README: the CI run at revision a10f94f, alone on the machine, took 1361 s on 8 cores and 162.1 processor minutes.
    * - U6
      - At ss, 70 C and 1.62 V with 100 nA, cal_time was 9.51 ms, set by ``f2``: the pseudo-resistors' gate bias ``vq`` charged from 11 pA through about 119 fF and arrived only 8.6 ms after the supply. The same crossing gave the smallest -16 dB signal, 50.6 mV at 1 nA.
      - serious
      - M_q and the pseudo-resistors at L = 1 (W = 1 and W = 6), a quarter of the gate area on the same 20 pA. Four times Iq was tried and not kept, because it upset the sinks by 8% at 1 nA.
-     - The crossing ``ss_hot_low`` in ``make crossings``: cal_time 6.04 ms at 1 nA and 100 nA, set by cal_done, and 51.3 mV at 1 nA (``signoff sim`` at revision 81d9d13); row ``cal_time`` at every corner in {CIRUN}: {CAL}.
+     - The crossing ``ss_hot_low`` in ``make crossings``: cal_time 6.04 ms at 1 nA and 100 nA, set by cal_done, and 51.3 mV at 1 nA (``signoff sim`` at revision 81d9d13); row ``cal_time`` at every corner in the CI run at revision a10f94f: 6.04 ms at every corner and background, set by cal_done.
    * - U7
      - ``make channel`` in a fresh clone simulated the channel and then stopped, because its plot needs Matplotlib, which nothing installed; it also rewrote a committed picture.
      - serious
      - The Makefile sets up ``build/venv`` with NumPy and Matplotlib pinned in ``doc/requirements.txt``; ``make channel`` and ``make sweeps`` draw under ``build/``, and ``make doc`` refreshes the committed pictures.
-     - ``make check`` (``tests/test_venv.py``) in CI; ``make channel`` in a fresh clone with an empty HOME ({CHANNEL}).
+     - ``make check`` (``tests/test_venv.py``) in CI; ``make channel`` in a fresh clone with an empty HOME (exit 0 at revision a10f94f).
    * - U8
      - ``drivers.spice`` wrote one three-inverter chain fourteen times, the model bench's decks sat among the block benches, and its script opened with a summary of its code.
      - minor

@@ -200,4 +200,4 @@ Log diodes taken as answering their sources as strongly as their gates
    At 100 nA the log stage's swing for the -16 dB laser was 17.0 mV in operating points of the transistors and 14.9 mV in the model, and 15.0 mV against 14.5 mV at 1 nA. The model took the diodes as I = I_s exp((V_g / n - V_s) / UT), but a diode-connected device whose drain follows its gate answers its source less than its gate: with the current held, ``vbl`` moves 1.15 to 1.17 times ``vls``, not n times (1.22 to 1.30). The model now carries a source factor k (0.92 at 1 nA, 0.78 at 100 nA at tt) from the same operating points, and n comes out as 1.27 to 1.47. The error then read 7 to 9% high at every background and corner.
 
 Charge at each window's start
-   Each window's start takes from either integrator a charge that grows with its distance from the other one, as well as the common charge that the window weights carry. Across the first 2.5 us of each window the transistors lost up to 0.9 mV more of the difference than the model by the fifth period at every background. A fit over the frames gave 2.6 mV per volt of the difference, about 3 fF, the same at 1, 10 and 100 nA. The model bench measures it in a frame of its own: the 10 nA run adds a dark frame whose integrators are set 80 mV apart by a fixture through the reset, and the step of the difference at each window's start, less the window's own slope, gives c_edge (5.6 fF at tt, 5.2 fF at ss_cold, 6.1 fF at ff_hot). The model takes c_edge (V_self - V_other) from each integrator at each window's start. The comparison frame is not used for it. The error is then 4.1% (tt), 3.7% (ss_cold) and 1.7% (ff_hot) at the worst background (``signoff sim signoff/jestra.toml model`` at the three corners at revision f67e6ad).
+   Each window's start takes from either integrator a charge that grows with its distance from the other one, as well as the common charge that the window weights carry. Across the first 2.5 us of each window the transistors lost up to 0.9 mV more of the difference than the model by the fifth period at every background. A fit over the frames gave 2.6 mV per volt of the difference, about 3 fF, the same at 1, 10 and 100 nA. The model bench measures it in a frame of its own: the 10 nA run adds a dark frame whose integrators are set 80 mV apart by a fixture through the reset, and the step of the difference at each window's start, less the window's own slope, gives c_edge (5.6 fF at tt, 5.2 fF at ss_cold, 6.1 fF at ff_hot). The model takes c_edge (V_self - V_other) from each integrator at each window's start. The comparison frame is not used for it. The error is then 4.1% (tt), 3.7% (ss_cold) and 1.7% (ff_hot) at the worst background (``signoff sim signoff/jestra.toml model`` at the three corners at revision f67e6ad). With the filter's bias at L = 1 (front end, "Filter bias rising for 8 ms at ss and 70 C") the CI run at revision a10f94f gives 3.9%, 3.2% and 1.4%. What remains is the split of the common charge between the tail and the window starts, which the datasheet describes.
