@@ -7,14 +7,14 @@ XMb db vbl tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 * steering, mpy+ and mpy-
 * every switch is a pmos on the complement phase, so mp, mn, gp and rs stay unconnected. They carry
 * nanoamperes, so they are hvt for low leakage and their on-resistance does not matter.
-XSan out_n mpb da vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks 2 to 4 pa at ff_hot, svt 410 pa
-XSbp out_p mpb db vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks 2 to 4 pa at ff_hot, svt 410 pa
-XSap out_p mnb da vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks 2 to 4 pa at ff_hot, svt 410 pa
-XSbn out_n mnb db vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks 2 to 4 pa at ff_hot, svt 410 pa
+XSan out_n mpb da vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks about 2 pa at ff_hot with 0.5 v across, svt 410 pa
+XSbp out_p mpb db vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks about 2 pa at ff_hot with 0.5 v across, svt 410 pa
+XSap out_p mnb da vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks about 2 pa at ff_hot with 0.5 v across, svt 410 pa
+XSbn out_n mnb db vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks about 2 pa at ff_hot with 0.5 v across, svt 410 pa
 
 * dump in gaps
-XSad dump gpb da vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks 2 to 4 pa at ff_hot, svt 410 pa
-XSbd dump gpb db vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks 2 to 4 pa at ff_hot, svt 410 pa
+XSad dump gpb da vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks about 2 pa at ff_hot with 0.5 v across, svt 410 pa
+XSbd dump gpb db vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt leaks about 2 pa at ff_hot with 0.5 v across, svt 410 pa
 XMdump vdd vdd dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds dump near vdd - 0.5 v at i_tail
 
 * reset to vdd

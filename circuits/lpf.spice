@@ -21,16 +21,13 @@ XMbls xb f2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58
 XMblsc blsink vn xb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ density of XMndc
 
 * pseudo-resistor bias
-* vq charges from iq alone, from about 0.1 v after the supply ramp to a vgs above vnd. at l = 4 its
-* 120 ff took 7 to 8 ms to come up at ss and 70 c (11 pa), and f1 and f2 sagged by leakage with the
-* resistors off after the preset. at l = 1 the gates are a quarter of the area, vq has about 40 ff
-* and settles 1.1 to 2.6 ms after the supply; iq stays at 20 pa, because it flows into M_nd and 80 pa
-* upset the sinks by 8% at 1 na
+* vq charges from iq alone; at l = 4 its 120 ff took 8.6 ms to come up at ss and 70 c (11 pa),
+* at l = 1 it has about 40 ff and settles within 2.6 ms of the supply
 XMq vq vq vnd vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate area so vq comes up near the end of the preset
 
 * pseudo-resistors
-XMr1 f1 vq vnd vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; corner 133 hz to 331 hz
-XMr2 f2 vq f1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; corner 133 hz to 331 hz
+XMr1 f1 vq vnd vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; corner 133 hz (ss, 70 c) to 331 hz
+XMr2 f2 vq f1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; corner 133 hz (ss, 70 c) to 331 hz
 
 * ladder capacitors
 XC0 f1 vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF

@@ -411,7 +411,7 @@ The ``model`` bench takes every parameter at its corner from simulations of the 
      - 1.4% (1 nA, +0.7%; 10 nA, -1.4%; 100 nA, -0.9%)
      - 0.024
 
-The figures come from the CI run at revision a10f94f; a positive error means that the model reads high. Besides the blocks above, the model carries the coupling between the two integrating capacitors (21.8 fF), the off switches' leakage from the ``leakage`` deck at its corner (3.4 pA at ff_hot, picoamperes' thousandths elsewhere), and a charge c_edge (V_self - V_other) that each window's start takes from either integrator, 5.2 fF to 6.1 fF, measured in a dark frame of the 10 nA run whose integrators a fixture sets 80 mV apart; the comparison frame is not used for any parameter. The error that remains comes from how the integrators' common charge is split. A transistor run of the 1 nA frames at tt, set beside the model window by window (outside CI, on the CI run's netlists and parameters), shows the model's charge in the middle of each window 5.4% above the transistors' in the first period and 1.1% above in the last, and its difference high by about as much (7.4% to 0.9%), while the window starts agree within 0.3 mV. The transistors' tail current hardly moves with the integrators' level in mid-window, and the total charge of a window falls with the level because each window's start takes less as the integrators near the dump node. The model puts the whole fall into the tail current (about 11% per volt), so its tail is too high early in the frame. Under the planted fault ``gap_decode`` the model misses the transistors by 2.9e5% to 4.3e5% at 10 nA, at every corner.
+The figures come from the CI run at revision a10f94f; a positive error means that the model reads high. Besides the blocks above, the model carries the coupling between the two integrating capacitors (21.8 fF), the off switches' leakage from the ``leakage`` deck at its corner (3.4 pA at ff_hot, picoamperes' thousandths elsewhere), and a charge c_edge (V_self - V_other) that each window's start takes from either integrator, 5.2 fF to 6.1 fF, measured in a dark frame of the 10 nA run whose integrators a fixture sets 80 mV apart; the comparison frame is not used for any parameter. The error that remains comes from how the integrators' common charge is split. A transistor run of the 1 nA frames at tt, set beside the model window by window (outside CI, on the CI run's netlists and parameters), shows the model's charge in the middle of each window 5.4% above the transistors' in the first period and 1.1% above in the last, and its difference high by about as much (7.4% to 0.9%), while the window starts agree within about 0.3 mV. The transistors' tail current hardly moves with the integrators' level in mid-window, and the total charge of a window falls with the level because each window's start takes less as the integrators near the dump node. The model puts the whole fall into the tail current (about 11% per volt), so its tail is too high early in the frame. Under the planted fault ``gap_decode`` the model misses the transistors by 2.9e5% to 4.3e5% at 10 nA, at every corner.
 
 The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 570e1be, ``model/bench/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA, -30 dB at 10 nA and -31 dB at 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
 

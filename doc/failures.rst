@@ -191,7 +191,7 @@ Window charge against another background's tail
    Each window's charge was first taken against the tail current at its own background, while the model uses the 10 nA tail throughout, so at 1 nA it integrated 2% too much. The weights are now taken against the current the model uses, per background, with the tail's fall as the integrators' level falls (about 11% per volt). In the CI run at revision 61e622f the model reads 10.3% high at tt and 9.6% at ss_cold, both at 1 nA.
 
 Leaking steering switches at ff_hot
-   At ff_hot the model read 12 to 24% high at every background. The integrators lost 94 mV over a preset frame with the steering off, about 190 pA each, through the minimum-length steering and dump switches at 70 C (162 pA on the ``leakage`` bench). In a window the off switch of each branch joins the other integrator to the branch's drain, so the higher integrator fed the lower one's branch and the frame signal shrank. The switches are now hvt devices of the same size, which leak 2 to 4 pA each at ff_hot (3.4 pA per integrator on the ``leakage`` bench, 0.007 pA at tt), so the drawn core keeps its floorplan. A length of 0.35 um with standard threshold leaks less (0.8 pA) but widens the switch row by 1.2 um, which shorted the row's wiring into the pair in the drawn core (LVS and DRC failed). With the leakage mended the model read 12.4% high at ff_hot, as high as at the other corners.
+   At ff_hot the model read 12 to 24% high at every background. The integrators lost 94 mV over a preset frame with the steering off, about 190 pA each, through the minimum-length steering and dump switches at 70 C (162 pA on the ``leakage`` bench). In a window the off switch of each branch joins the other integrator to the branch's drain, so the higher integrator fed the lower one's branch and the frame signal shrank. The switches are now hvt devices of the same size, which leak about 2 pA each at ff_hot with 0.5 V across them in a deck of one device, against 410 pA for the former switch (3.4 pA per integrator on the ``leakage`` bench, 0.007 pA at tt), so the drawn core keeps its floorplan. A length of 0.35 um with standard threshold leaks less (0.8 pA) but widens the switch row by 1.2 um, which shorted the row's wiring into the pair in the drawn core (LVS and DRC failed). With the leakage mended the model read 12.4% high at ff_hot, as high as at the other corners.
 
 Coupling between the integrating capacitors
    The interleaved capacitors C2 and C3 couple by 21.8 fF in the extracted core. The model took each capacitor with the other held, which is right for the common mode but lets a difference of charge move the difference of voltage 1.9% too far, and the window weights, taken against the same capacitors, added as much again. The transistors' integrators showed a pair gain 4% below the static one (slope factor 1.33 against 1.28 at every background), while the pair alone with its drains held matched the static gain. The model now takes the capacitance matrix of the two integrators (the current of the other holding source in the same injection) and counts only the capacitance to ground in the window weights. This brought the model to 6.4% high at 1 nA and 6.3% low at 100 nA at tt.
