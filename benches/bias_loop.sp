@@ -1,9 +1,11 @@
 bias generator loop stability
 
 .include ../circuits/bias.spice
+.include ../circuits/chanbias.spice
 
 vdd vdd 0 pwl(0 {vdd} 5u {vdd} 5.005u {vdd + 10m})
-xbias vdd 0 vcp iq imin itail ifolp ifoln ipre idac bias
+xbias vdd 0 vcp ng nc pq nq ifolp ifoln ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 
 * loads as in the start-up bench
 vfg fg vdd -0.4

@@ -2,12 +2,14 @@ bias generator start-up on a supply ramp
 
 .param ramp=100u
 .include ../circuits/bias.spice
+.include ../circuits/chanbias.spice
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vramp ramp_len 0 {ramp}
 vsupply vdd_final 0 {vdd}
 
-xbias vdd 0 vcp iq imin itail ifolp ifoln ipre idac bias
+xbias vdd 0 vcp ng nc pq nq ifolp ifoln ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 
 * follower sources, gates mid-frame
 vfg fg vdd -0.4

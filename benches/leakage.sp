@@ -3,6 +3,7 @@ Jestra integrator leakage with the steering off
 
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
+.include ../circuits/chanbias.spice
 .include ../circuits/follower.spice
 .include ../circuits/preamp.spice
 
@@ -14,7 +15,8 @@ ipd pd 0 pwl(0 0 20u {ibg})
 
 * core in a gap: the pair dumps its currents and the four steering switches are off; the
 * integrators are reset until tbias, then float for a frame
-xbias vdd 0 vcp iq imin itail fp fn ipre idac bias
+xbias vdd 0 vcp ng nc pq nq fp fn ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 xcore vdd 0 pd vcp iq imin itail mp mpb mn mnb gp gpb rs rsb pr prb out_p out_n core
 rmp mp 0 1k
 rmpb mpb vdd 1k
@@ -30,8 +32,8 @@ rrs rs_s rs 1k
 rrsb rsb_s rsb 1k
 
 * the followers load the integrators as in the channel
-xfol vdd 0 out_p out_n fp fn follower
-xpre vdd 0 fp fn ipre oa ob preamp
+xfol vdd 0 out_p out_n vdd fp fn follower
+xpre vdd 0 fp fn ipre 0 oa ob preamp
 xmdac idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * after the frame a known current is drawn from each integrator, which gives its capacitance

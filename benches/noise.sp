@@ -3,6 +3,7 @@ jestra frame noise estimate at the integrators from .noise
 * differential current noise of the pair at 10 kHz: sigma = sqrt(S*T/2)/C over T = 10 windows of 48 us
 .include ../circuits/core.spice
 .include ../circuits/bias.spice
+.include ../circuits/chanbias.spice
 .include photodiode.inc
 
 .param ibg=10n
@@ -29,7 +30,8 @@ rrsb hi rsb 1k
 rpr lo pr 1k
 rprb hi prb 1k
 
-xbias vdd 0 vcp iq imin itail fp fn ipre idac bias
+xbias vdd 0 vcp ng nc pq nq fp fn ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 xcore vdd 0 pd vcp iq imin itail mp mpb mn mnb gp gpb rs rsb pr prb out_p out_n core
 
 * loads of the unused bias outputs: follower sinks and preamplifier tail

@@ -1,6 +1,7 @@
 strobe: latch decisions around balance, with the integrator reset at each strobe's fall
 
 .include ../circuits/bias.spice
+.include ../circuits/chanbias.spice
 .include ../circuits/follower.spice
 .include ../circuits/preamp.spice
 .include ../circuits/trimdac.spice
@@ -40,14 +41,15 @@ xrp out_p rsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.1
 xrn out_n rsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias, unused outputs loaded by their usual nodes
-xbias vdd 0 vcp iq imin itail fp fn ipre idac bias
+xbias vdd 0 vcp ng nc pq nq fp fn ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 xmq iq iq 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmmin imin imin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail vdd vdd itail 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * blocks under test
-xfol vdd 0 out_p out_n fp fn follower
-xpre vdd 0 fp fn ipre oa ob preamp
+xfol vdd 0 out_p out_n vdd fp fn follower
+xpre vdd 0 fp fn ipre 0 oa ob preamp
 xdac vdd 0 idac t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b oa ob trimdac
 xlat vdd 0 oa ob ck ckb hit latch
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vcp iq imin itail ifolp ifoln ipre idac
+.subckt bias vdd vss vcp ng nc pq nq ifolp ifoln ipre idac
 
 * constant-vgs core
 XM1 vx vr vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs for headroom
@@ -25,7 +25,6 @@ XM7 n7 ng vss vss sky130_fd_pr__nfet_01v8 w=84 l=4 nf=1 ad=24.4 as=24.4 pd=168.6
 XM7C ifolp nc n7 vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ weak inversion cascode, fp may sit at 0.3 v
 XM8 n8 ng vss vss sky130_fd_pr__nfet_01v8 w=84 l=4 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ 10.5x xm6 for 0.25 ua at 0.15 v drain
 XM8C ifoln nc n8 vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=1 ad=24.4 as=24.4 pd=168.6 ps=168.6 $ weak inversion cascode, fn may sit at 0.3 v
-XM9 itail ng vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=12.5 nf=1 ad=0.54 as=0.54 pd=4.3 ps=4.3 $ long, 2 na, tail too low for a cascode
 XM10 n10 ng vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 11.2 na at 0.15 v drain
 XM10C idac nc n10 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, idac follows vdd
 
@@ -41,17 +40,13 @@ XM14 pc2 vcp pc vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.1
 XM23 pc3 vcp pc2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 XM24 vcp vcp pc3 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 
-* picoampere outputs
+* gate lines of the picoampere currents
 XM19 n19 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 na, apart from the stack that starves at 1.62 v
 XM19C pq nc n19 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, drain follows vdd
 XM20 pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 na pmos diode
-XM15 n15 pq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.1 l=15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ hvt, 20 pa from the 1 na diode
-XM15C iq pq n15 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide cascode, leaves xm15 about 0.17 v
 XM16 n16 pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm20, 1 na
 XM16C nq pq n16 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide cascode, keeps xm16 saturated
 XM17 nq nq vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ deep weak inversion, gate line of imin
-XM18 n18 nq vss vss sky130_fd_pr__nfet_01v8 w=1.27 l=20 nf=1 ad=0.368 as=0.368 pd=3.12 ps=3.12 $ 20 pa from the 1 na diode
-XM18C imin nc n18 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, imin follows vdd
 
 * wire loads
 C1 vx vss 2f

@@ -1,4 +1,4 @@
-.subckt preamp vdd vss fp fn ipre oa ob
+.subckt preamp vdd vss fp fn ipre eq oa ob
 
 * degenerated input pair
 XM1 ob fp s1 ipre sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion for a low vsg, 20 um2 for offset
@@ -11,6 +11,11 @@ XMda oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58
 XMdb ob ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low gm
 XMxa oa ob vss vss sky130_fd_pr__nfet_01v8 w=0.87 l=20 nf=1 ad=0.25 as=0.25 pd=2.32 ps=2.32 $ 0.87 of the diode, gain about 5
 XMxb ob oa vss vss sky130_fd_pr__nfet_01v8 w=0.87 l=20 nf=1 ad=0.25 as=0.25 pd=2.32 ps=2.32 $ 0.87 of the diode, gain about 5
+
+* equaliser
+* shorts the outputs while a column changes channel and code, so that no part of the slot before
+* is left at the strobe; tied off in the channel
+XMeq oa eq ob vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm against the loads' 3 mohm
 
 * wire loads
 Cwoa oa vss 5f

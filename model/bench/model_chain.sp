@@ -7,7 +7,8 @@ jestra model parameters: balance of the followers, preamplifier and trim dac
 vdd vdd 0 dc {vdd}
 
 * bias, its core outputs on their usual loads
-xbias vdd 0 vcp iq imin itail fp fn ipre idac bias
+xbias vdd 0 vcp ng nc pq nq fp fn ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 xmq iq iq 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmmin imin imin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail vdd vdd itail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,8 +38,8 @@ ehn hn 0 vd 0 -0.5
 vcm cm 0 dc {cmout}
 ep chain_p cm hp 0 1
 en chain_n cm hn 0 1
-xfol vdd 0 chain_p chain_n fp fn follower
-xpre vdd 0 fp fn ipre oa ob preamp
+xfol vdd 0 chain_p chain_n vdd fp fn follower
+xpre vdd 0 fp fn ipre 0 oa ob preamp
 xdac vdd 0 idac t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b oa ob trimdac
 
 .control

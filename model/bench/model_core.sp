@@ -11,7 +11,8 @@ xpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=55 perim=30
 ipd pd 0 dc {ibg}
 
 * bias, with ammeters on the currents into the core
-xbias vdd 0 vcp iq_b imin_b itail_b fp fn ipre idac bias
+xbias vdd 0 vcp ng nc pq nq fp fn ipre idac bias
+xcb vdd 0 ng nc pq nq itail_b iq_b imin_b chanbias
 vmiq iq_b iq dc 0
 vmimin imin imin_b dc 0
 vmtail itail itail_b dc 0

@@ -34,10 +34,11 @@ ikick 0 iq pulse(0 30n 20u 1u 1u 100u 1)
 * front end to preamplifier, as in the channel
 xdrv vdd 0 mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + mp mpb mn mnb gp gpb rs rsb pr prb ck ckb t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b drivers
-xbias vdd 0 vcp iq imin itail fp fn ipre idac bias
+xbias vdd 0 vcp ng nc pq nq fp fn ipre idac bias
+xcb vdd 0 ng nc pq nq itail iq imin chanbias
 xcore vdd 0 pd vcp iq imin itail mp mpb mn mnb gp gpb rs rsb pr prb out_p out_n core
-xfol vdd 0 out_p out_n fp fn follower
-xpre vdd 0 fp fn ipre oa ob preamp
+xfol vdd 0 out_p out_n vdd fp fn follower
+xpre vdd 0 fp fn ipre 0 oa ob preamp
 xdac vdd 0 idac t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b oa ob trimdac
 cw_out_p out_p 0 4f
 cw_out_n out_n 0 4f
