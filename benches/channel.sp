@@ -68,8 +68,8 @@ xdut vdd 0 pd mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 t
 * kickback decide the latch near balance; klu solves this matrix faster than the default.
 .option reltol=1e-3 klu method=gear
 .tran {ctrl_step} {tf0 + nframes*framelen + 60u}
-.save v(detect) v(cal_done) v(cal_fail) v(xdut.out_p) v(xdut.out_n) v(xdut.xcore.f2) v(xdut.xbias.vr)
-+ v(xdut.itail) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(hit) v(pd)
+.save v(detect) v(cal_done) v(cal_fail) v(xdut.xrow.out_p) v(xdut.xrow.out_n) v(xdut.xrow.xcore.f2) v(xdut.xbias.vr)
++ v(xdut.xrow.itail) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(hit) v(pd)
 + v(xdut.ck) v(xdut.rs) v(xdut.mp) v(xdut.mn)
 
 .control
@@ -85,7 +85,7 @@ run
 let decided = vector(nframes)*0
 let undecided = vector(nframes)*0
 let ends = vector(nframes)*0
-let differential = v(xdut.out_p) - v(xdut.out_n)
+let differential = v(xdut.xrow.out_p) - v(xdut.xrow.out_n)
 let frame = ncal - 8
 while frame < nframes
   let ts = tf0 + (frame + 1)*framelen + ctrl_decide*tcycle - ctrl_delay
@@ -145,7 +145,7 @@ let resets_missed = 0
 let frame = 1
 while frame < nframes
   let tr = tf0 + frame*framelen + (ctrl_reset_end + 0.5)*tcycle
-  meas tran afterreset find v(xdut.out_p) at=$&tr
+  meas tran afterreset find v(xdut.xrow.out_p) at=$&tr
   if afterreset lt vsupply - 20m
     let resets_missed = resets_missed + 1
   end
@@ -161,10 +161,10 @@ echo "$&tf0 $&nframes $&vsupply" > edges_origin.txt
 * calibration time: cal_done, filter within 1 mV, bias within 2 percent
 let tref = te16
 meas tran caldone when v(cal_done)=$&half rise=1
-meas tran f2end find v(xdut.xcore.f2) at=$&tref
+meas tran f2end find v(xdut.xrow.xcore.f2) at=$&tref
 meas tran vrend find v(xdut.xbias.vr) at=$&tref
 let early = time lt tref
-let f2out = abs(v(xdut.xcore.f2) - f2end) gt 1m
+let f2out = abs(v(xdut.xrow.xcore.f2) - f2end) gt 1m
 let vrout = abs(v(xdut.xbias.vr) - vrend) gt 0.02*vrend
 let f2settled = vecmax(time*f2out*early)
 let biassettled = vecmax(time*vrout*early)
@@ -179,7 +179,7 @@ let bias_settled_ms = (biassettled - t162)*1e3
 * tail headroom over the frames after calibration, calibration result
 let tfirst = tf0 + ncal*framelen
 let tlast = tf0 + nframes*framelen
-meas tran tailmin min v(xdut.itail) from=$&tfirst to=$&tlast
+meas tran tailmin min v(xdut.xrow.itail) from=$&tfirst to=$&tlast
 let tail_mv = tailmin*1e3
 let failed = v(cal_fail)[last] gt half
 let code = 0
@@ -198,6 +198,6 @@ let tplot = tf0 + ncal*framelen
 echo "tframe_plot = $&tplot"
 let tlaser = tf0 + first16*framelen
 echo "tframe_laser = $&tlaser"
-wrdata integrators.txt v(xdut.out_p) v(xdut.out_n)
+wrdata integrators.txt v(xdut.xrow.out_p) v(xdut.xrow.out_n)
 .endc
 .end
