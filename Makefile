@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout venv check channel cases crossings logic flow model-params sweeps doc doc-core test clean
+.PHONY: all rtl layout venv check channel cases crossings logic flow flow-column column-model ctrl-equivalence model-params sweeps doc doc-core test clean
 
 all: rtl
 
@@ -17,6 +17,29 @@ build/ctrl_timing.inc: benches/ctrl_timing.sv rtl/jestra_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -s ctrl_timing -o build/ctrl_timing.vvp $^
 	vvp -n build/ctrl_timing.vvp +out=$@
+
+# a column's controller and its timing, CHANNELS from the name (build/jestra_ctrl_c3.vvp,
+# build/ctrl_timing_c3.inc)
+build/jestra_ctrl_c%.vvp: rtl/jestra_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -s jestra_ctrl -P jestra_ctrl.CHANNELS=$* -o $@ $<
+
+build/ctrl_timing_c%.inc: benches/ctrl_timing.sv rtl/jestra_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -s ctrl_timing -P ctrl_timing.CHANNELS=$* -o build/ctrl_timing_c$*.vvp $^
+	vvp -n build/ctrl_timing_c$*.vvp +out=$@
+
+# the controller with one channel against the one before the column, output by output over
+# calibrations, run frames and resets (not in CI)
+REFERENCE_RTL := 91663b1
+ctrl-equivalence:
+	mkdir -p build/equivalence
+	git show $(REFERENCE_RTL):rtl/jestra_ctrl.sv | sed 's/^module jestra_ctrl /module jestra_ctrl_reference /' \
+	    > build/equivalence/jestra_ctrl_reference.sv
+	iverilog -g2012 -s jestra_equivalence_tb -o build/equivalence/equivalence.vvp tb/jestra_equivalence_tb.sv \
+	    rtl/jestra_ctrl.sv build/equivalence/jestra_ctrl_reference.sv
+	vvp -n build/equivalence/equivalence.vvp | tee build/equivalence/equivalence.log
+	grep -qx "mismatches = 0" build/equivalence/equivalence.log
 
 # the drawn core, from its Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -71,6 +94,10 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
+# the same for the controller of a column of eight (not in CI)
+flow-column:
+	$(PYTHON) flow/run_flow.py --channels 8 build/flow_column
+
 # records too long for CI, on the model at typical (model/params_tt.txt): frame signal against SBR,
 # response against modulation frequency, the calibration sequence and the trim DAC's steps, with
 # the datasheet's curves beside them in build/model_sweeps
@@ -78,6 +105,11 @@ sweeps: rtl venv
 	rm -rf build/model_sweeps
 	$(PYTHON) model/bench/model_sweeps.py calibration trim sbr frequency
 	$(PLOT_PYTHON) doc/plot_model.py build/model_sweeps build/model_sweeps
+
+# columns of 8 and 64 channels on the model at typical (model/params_tt.txt) under the controller:
+# calibration and six frames with the laser at -16 dB on some channels, into build/column_model
+column-model:
+	$(PYTHON) model/bench/model_column.py
 
 # the committed pictures of doc/, from the runs above: the core's picture is drawn by the klayout
 # module of the kit's Python, $(PYTHON_EXE), and is made first so that a missing klayout fails early

@@ -44,11 +44,14 @@ athr0 thr0_d tie_low
 .model tie_low d_pulldown
 
 * bridges and controller
+* The outputs follow the module's port order. sel_d and eq_d, a column's select and equaliser, are
+* constant with one channel and load nothing.
 ain [rst_n hit] [rst_n_d hit_d] ctrl_in
 .model ctrl_in adc_bridge in_low={0.35 * vdd} in_high={0.65 * vdd}
 actrl [clk_d rst_n_d hit_d thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d]
 + [mpy_p_d mpy_n_d int_rst_d preset_d cmp_clk_d trim7_d trim6_d trim5_d trim4_d
-+  trim3_d trim2_d trim1_d trim0_d detect_d frame_d cal_done_d cal_fail_d laser_sync_d] jestra_ctrl_cosim
++  trim3_d trim2_d trim1_d trim0_d detect_d frame_d cal_done_d cal_fail_d laser_sync_d
++  sel_d eq_d] jestra_ctrl_cosim
 .model jestra_ctrl_cosim d_cosim delay={ctrl_delay} simulation="ivlng" sim_args=["$ROOT/build/jestra_ctrl.vvp"]
 aout [mpy_p_d mpy_n_d int_rst_d preset_d cmp_clk_d trim7_d trim6_d trim5_d trim4_d
 +  trim3_d trim2_d trim1_d trim0_d detect_d frame_d cal_done_d cal_fail_d laser_sync_d]

@@ -6,6 +6,12 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/jestra_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# a column's controller when run_flow.py is given --channels; the channel's by default
+JESTRA_CHANNELS ?= 1
+ifneq ($(JESTRA_CHANNELS),1)
+export VERILOG_TOP_PARAMS = CHANNELS $(JESTRA_CHANNELS)
+endif
 export SDC_FILE = $(FLOW_DIR)/jestra_ctrl.sdc
 
 # the SDC's period is in ns and ABC takes ps

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import itertools
 import json
 import os
@@ -35,7 +36,7 @@ def clock_arrival_tcl():
     return path
 
 
-def run(work):
+def run(work, channels=1):
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
@@ -47,6 +48,8 @@ def run(work):
     target = work / "logs" / STAGES / "6_report.log"
     command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                f"WORK_HOME={work}", str(target)]
+    if channels != 1:
+        command.append(f"JESTRA_CHANNELS={channels}")
     # the flow's own make runs its stages one at a time, whatever make called this script
     environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     environment["CLOCK_ARRIVAL_TCL"] = str(clock_arrival_tcl())
@@ -107,8 +110,14 @@ def derate_pct(results):
 
 
 def main():
-    work = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
-    run(work)
+    parser = argparse.ArgumentParser(description="The controller through OpenROAD-flow-scripts, with its route and slack figures.")
+    parser.add_argument("work", nargs="?", help="run folder (default $SIGNOFF_DIR, else build/flow)")
+    parser.add_argument("--channels", type=int, default=1, help="CHANNELS of the controller (default 1, the channel's)")
+    options = parser.parse_args()
+    if options.channels < 1:
+        fail(f"--channels must be 1 or more, not {options.channels}")
+    work = Path(options.work or os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
+    run(work, options.channels)
 
     logs, reports, results = (work / folder / STAGES for folder in ("logs", "reports", "results"))
     slacks = corner_slacks(logs, reports)

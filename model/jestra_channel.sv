@@ -1,17 +1,20 @@
-// Real-number model of the jestra channel: copier, filter, log stage, pair, integrators and
-// comparator. The parameters come from block simulations at one corner (benches/model.py) and are
-// read at time 0 from the file named by +model_params=FILE.
+// Real-number model of the jestra channel: the core (copier, filter, log stage, pair and
+// integrators) and the comparator, in separate modules so that a column can share one comparator.
+// The parameters come from block simulations at one corner (model/bench/model.py) and are read at
+// time 0 from the file named by +model_params=FILE.
 `timescale 1ns / 1ps
 
-module jestra_channel (
-    input  real        ipd,
-    input  logic       mpy_p,
-    input  logic       mpy_n,
-    input  logic       int_rst,
-    input  logic       preset,
-    input  logic       cmp_clk,
-    input  logic [7:0] trim,
-    output logic       hit
+// copier, filter, log stage, pair and integrators; each rising edge of sample brings the state up
+// to that instant
+module jestra_core (
+    input  real  ipd,
+    input  logic mpy_p,
+    input  logic mpy_n,
+    input  logic int_rst,
+    input  logic preset,
+    input  logic sample,
+    output real  out_p,
+    output real  out_n
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
@@ -29,9 +32,6 @@ module jestra_channel (
     real i_leak;
     real d_p_on, d_p_off, d_n_on, d_n_off;
     real c_drain, dump;
-    real chain_gain;
-    real balance_segment [0:7];
-    real balance_bit [0:4];
 
     // parameters that follow the background, at 1 nA, 10 nA and 100 nA
     localparam int COPY_GAIN = 0;     // a
@@ -56,12 +56,7 @@ module jestra_channel (
     real i_in, i_copy, y1, y2, i_avg;
     real i_log, i_bl, i_lift;
     real i_a, i_b;
-    real out_p, out_n, latch_in;
     real drain_a, drain_b;
-    real dac_v [0:255];
-    // the chain's offset at the latch; the logic bench forces it after time 0 to move the
-    // balance past either end of the DAC, so keep the name
-    real offset_v;
 
     bit  ready = 0;
     bit  started = 0;
@@ -78,10 +73,10 @@ module jestra_channel (
     initial begin
 
         if (!$value$plusargs("model_params=%s", path))
-            $fatal(1, "jestra_channel: no +model_params=FILE");
+            $fatal(1, "jestra_core: no +model_params=FILE");
         fd = $fopen(path, "r");
         if (fd == 0)
-            $fatal(1, "jestra_channel: cannot read %s", path);
+            $fatal(1, "jestra_core: cannot read %s", path);
         while ($fgets(line, fd)) begin
             fields = $sscanf(line, "%s %f %f %f", name, v0, v1, v2);
             if (fields < 2 || name[0] == "#")
@@ -104,23 +99,11 @@ module jestra_channel (
                 else if (name == "d_p_off") d_p_off = v0;
                 else if (name == "d_n_on") d_n_on = v0;
                 else if (name == "d_n_off") d_n_off = v0;
-                else if (name == "chain_gain") chain_gain = v0;
                 else if (name == "c_drain") c_drain = v0;
                 else if (name == "dump") dump = v0;
-                else if (name == "balance_0") balance_segment[0] = v0;
-                else if (name == "balance_32") balance_segment[1] = v0;
-                else if (name == "balance_64") balance_segment[2] = v0;
-                else if (name == "balance_96") balance_segment[3] = v0;
-                else if (name == "balance_128") balance_segment[4] = v0;
-                else if (name == "balance_160") balance_segment[5] = v0;
-                else if (name == "balance_192") balance_segment[6] = v0;
-                else if (name == "balance_224") balance_segment[7] = v0;
-                else if (name == "balance_1") balance_bit[0] = v0;
-                else if (name == "balance_2") balance_bit[1] = v0;
-                else if (name == "balance_4") balance_bit[2] = v0;
-                else if (name == "balance_8") balance_bit[3] = v0;
-                else if (name == "balance_16") balance_bit[4] = v0;
-                else $fatal(1, "jestra_channel: unknown parameter %s", name);
+                // read by jestra_comparator
+                else if (name == "chain_gain" || name.substr(0, 7) == "balance_") ;
+                else $fatal(1, "jestra_core: unknown parameter %s", name);
             end else if (fields == 4) begin
                 if (name == "background") begin background[0] = v0; background[1] = v1; background[2] = v2; end
                 else if (name == "copy_gain") set_table(COPY_GAIN, v0, v1, v2);
@@ -152,36 +135,23 @@ module jestra_channel (
                 else if (name == "c_vls_sub") set_table(CAP + 13, v0, v1, v2);
                 else if (name == "c_vls_vbl") set_table(CAP + 14, v0, v1, v2);
                 else if (name == "c_vls_vls") set_table(CAP + 15, v0, v1, v2);
-                else $fatal(1, "jestra_channel: unknown parameter %s", name);
+                else $fatal(1, "jestra_core: unknown parameter %s", name);
             end else
-                $fatal(1, "jestra_channel: %s needs one value or three, one at each background", name);
+                $fatal(1, "jestra_core: %s needs one value or three, one at each background", name);
         end
         $fclose(fd);
-        if (vdd <= 0.0 || kelvin <= 0.0 || i_tail <= 0.0 || c_p <= 0.0 || c_n <= 0.0 || chain_gain <= 0.0)
-            $fatal(1, "jestra_channel: %s lacks a supply, temperature, tail, capacitor or chain gain", path);
+        if (vdd <= 0.0 || kelvin <= 0.0 || i_tail <= 0.0 || c_p <= 0.0 || c_n <= 0.0)
+            $fatal(1, "jestra_core: %s lacks a supply, temperature, tail or capacitor", path);
         if (c_pn < 0.0 || c_pn * c_pn >= c_p * c_n)
-            $fatal(1, "jestra_channel: %s has no valid coupling between the integrators", path);
+            $fatal(1, "jestra_core: %s has no valid coupling between the integrators", path);
         if (c_f1 <= 0.0 || c_f2 <= 0.0 || iq <= 0.0 || imin <= 0.0 || pair_ratio <= 0.0 || dump <= 0.0)
-            $fatal(1, "jestra_channel: %s lacks a filter or bias parameter", path);
+            $fatal(1, "jestra_core: %s lacks a filter or bias parameter", path);
         for (int k = 0; k < 3; k++)
             if (background[k] <= 0.0 || by_background[CAP][k] <= 0.0 || by_background[CAP + 5][k] <= 0.0
                 || by_background[N_LOG][k] <= 0.0 || by_background[COPY_GAIN][k] <= 0.0
                 || by_background[K_SOURCE][k] <= 0.0)
-                $fatal(1, "jestra_channel: %s lacks a table entry at background %0d", path, k);
+                $fatal(1, "jestra_core: %s lacks a table entry at background %0d", path, k);
         ut = BOLTZMANN * kelvin / CHARGE;
-
-        // dac: seven segments and five binary bits, referred to out_p - out_n at balance
-        for (int code = 0; code < 256; code++) begin
-            real balance;
-            balance = balance_segment[code >> 5];
-            for (int b = 0; b < 5; b++)
-                if (code[b])
-                    balance += balance_bit[b] - balance_segment[0];
-            dac_v[code] = -chain_gain * balance;
-        end
-        offset_v = dac_v[128];
-        for (int code = 0; code < 256; code++)
-            dac_v[code] -= offset_v;
 
         out_p = vdd;
         out_n = vdd;
@@ -391,7 +361,6 @@ module jestra_channel (
             t_last += h;
             step = (1.5 * step < LONGEST_STEP) ? 1.5 * step : LONGEST_STEP;
         end
-        latch_in = chain_gain * (out_p - out_n) + offset_v + dac_v[trim];
     endtask
 
     // an input change ends a step and starts short ones
@@ -421,13 +390,136 @@ module jestra_channel (
     end
     always @(int_rst) begin restart(); reset_held = int_rst; end
     always @(preset) begin restart(); preset_held = preset; end
-    always @(trim) advance();
+    always @(posedge sample) advance();
+
+endmodule
+
+
+// Shared comparator: the selected input's followers, preamplifier, DAC and latch.
+// latch_in = A (in_p - in_n) + offset_v + offset (span) + DAC(code), sampled on cmp_clk's rising
+// edge and held in hit. A strobe with eq high, or with no input or more than one on the column
+// line, gives no decision (hit is x).
+module jestra_comparator #(
+    parameter int INPUTS = 1
+) (
+    input  real               in_p [0:INPUTS-1],
+    input  real               in_n [0:INPUTS-1],
+    input  real               offset [0:INPUTS-1],   // each input's own, in units of the DAC's span
+    input  logic [INPUTS-1:0] sel,
+    input  logic              eq,
+    input  logic              cmp_clk,
+    input  logic [7:0]        trim,
+    output logic              hit
+);
+
+    real chain_gain;
+    real balance_segment [0:7];
+    real balance_bit [0:4];
+    real dac_v [0:255];
+    real span;
+    real latch_in;
+    // the chain's offset at the latch; the logic bench forces it after time 0 to move the
+    // balance past either end of the DAC, so keep the name
+    real offset_v;
+
+    string path, line, name;
+    int    fd, fields;
+    real   v0;
+
+    initial begin
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "jestra_comparator: no +model_params=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "jestra_comparator: cannot read %s", path);
+        while ($fgets(line, fd)) begin
+            fields = $sscanf(line, "%s %f", name, v0);
+            if (fields < 2 || name[0] == "#")
+                continue;
+            if (name == "chain_gain") chain_gain = v0;
+            else if (name == "balance_0") balance_segment[0] = v0;
+            else if (name == "balance_32") balance_segment[1] = v0;
+            else if (name == "balance_64") balance_segment[2] = v0;
+            else if (name == "balance_96") balance_segment[3] = v0;
+            else if (name == "balance_128") balance_segment[4] = v0;
+            else if (name == "balance_160") balance_segment[5] = v0;
+            else if (name == "balance_192") balance_segment[6] = v0;
+            else if (name == "balance_224") balance_segment[7] = v0;
+            else if (name == "balance_1") balance_bit[0] = v0;
+            else if (name == "balance_2") balance_bit[1] = v0;
+            else if (name == "balance_4") balance_bit[2] = v0;
+            else if (name == "balance_8") balance_bit[3] = v0;
+            else if (name == "balance_16") balance_bit[4] = v0;
+        end
+        $fclose(fd);
+        if (chain_gain <= 0.0)
+            $fatal(1, "jestra_comparator: %s lacks the chain gain", path);
+
+        // dac: seven segments and five binary bits, referred to out_p - out_n at balance
+        for (int code = 0; code < 256; code++) begin
+            real balance;
+            balance = balance_segment[code >> 5];
+            for (int b = 0; b < 5; b++)
+                if (code[b])
+                    balance += balance_bit[b] - balance_segment[0];
+            dac_v[code] = -chain_gain * balance;
+        end
+        offset_v = dac_v[128];
+        for (int code = 0; code < 256; code++)
+            dac_v[code] -= offset_v;
+        span = dac_v[255] - dac_v[0];
+    end
 
     // latch, strobed on the rising edge
+    int selected, count;
+
     initial hit = 1'b0;
     always @(posedge cmp_clk) begin
-        advance();
-        hit <= latch_in > 0.0;
+        // the cores bring their integrators up to the strobe in this same time step, so the
+        // latch waits for them to run first
+        #0;
+        selected = -1;
+        count = 0;
+        for (int k = 0; k < INPUTS; k++)
+            if (sel[k] !== 1'b0) begin
+                selected = k;
+                count += (sel[k] === 1'b1) ? 1 : 2;
+            end
+        if (count == 1 && eq === 1'b0) begin
+            latch_in = chain_gain * (in_p[selected] - in_n[selected]) + offset_v + offset[selected] * span + dac_v[trim];
+            hit <= latch_in > 0.0;
+        end else begin
+            hit <= 1'bx;
+        end
     end
+
+endmodule
+
+module jestra_channel (
+    input  real        ipd,
+    input  logic       mpy_p,
+    input  logic       mpy_n,
+    input  logic       int_rst,
+    input  logic       preset,
+    input  logic       cmp_clk,
+    input  logic [7:0] trim,
+    output logic       hit
+);
+
+    real out_p, out_n;
+    real in_p [0:0], in_n [0:0];
+    real offset [0:0];
+
+    jestra_core core (
+        .ipd, .mpy_p, .mpy_n, .int_rst, .preset, .sample(cmp_clk), .out_p, .out_n
+    );
+
+    assign in_p[0] = out_p;
+    assign in_n[0] = out_n;
+    initial offset[0] = 0.0;
+
+    jestra_comparator #(.INPUTS(1)) comparator (
+        .in_p, .in_n, .offset, .sel(1'b1), .eq(1'b0), .cmp_clk, .trim, .hit
+    );
 
 endmodule

@@ -89,7 +89,7 @@ module jestra_tb;
     function automatic int model_code(input real u);
         model_code = 0;
         for (int c = 0; c < 256; c++)
-            if (u + channel.dac_v[c] <= 0.0) model_code = c;
+            if (u + channel.comparator.dac_v[c] <= 0.0) model_code = c;
     endfunction
 
     // clock edges since the last release of rst_n, the first one counted as 0
@@ -109,7 +109,7 @@ module jestra_tb;
 
     always @(posedge cmp_clk) begin
         strobe_trim = trim;
-        #0.1 strobe_latch_in = channel.latch_in;
+        #0.1 strobe_latch_in = channel.comparator.latch_in;
     end
 
     // state of one calibration, cleared at each release
@@ -201,7 +201,7 @@ module jestra_tb;
             if (t % FRAME_CYCLES == 0 && f > 0) begin
                 decision[f] = hit;
                 if ($isunknown(hit)) fail("hit is unknown after the strobe");
-                u = strobe_latch_in - channel.dac_v[strobe_trim];
+                u = strobe_latch_in - channel.comparator.dac_v[strobe_trim];
 
                 // search, one bit a frame from the MSB
                 if (f >= FIRST_BIT && f <= CAL_FRAME) begin
@@ -270,8 +270,8 @@ module jestra_tb;
         // its parameters, because dac_v is built from the value that offset_v has at time 0
         #10000;
         if (offset != 0.0) begin
-            forced_offset = channel.offset_v + offset * (channel.dac_v[255] - channel.dac_v[0]);
-            force channel.offset_v = forced_offset;
+            forced_offset = channel.comparator.offset_v + offset * (channel.comparator.dac_v[255] - channel.comparator.dac_v[0]);
+            force channel.comparator.offset_v = forced_offset;
         end
 
         #10234 rst_n = 1'b1;

@@ -9,7 +9,7 @@ module model_channel;
     logic       rst_n = 1'b0;
     logic       hit;
     logic [5:0] thr = 6'd44;
-    logic       mpy_p, mpy_n, int_rst, preset, cmp_clk, detect, frame, cal_done, cal_fail, laser_sync;
+    logic       mpy_p, mpy_n, int_rst, preset, cmp_clk, detect, frame, cal_done, cal_fail, laser_sync, sel, eq;
     logic [7:0] trim;
     real        ipd;
 
