@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout venv check channel cases crossings logic flow flow-column column-model ctrl-equivalence model-params sweeps doc doc-core test clean
+.PHONY: all rtl layout venv check channel column cases crossings logic flow flow-column column-model ctrl-equivalence model-params sweeps doc doc-core test clean
 
 all: rtl
 
@@ -85,6 +85,11 @@ crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml bias_start bias_loop lpf frontend strobe --corner $(CROSSINGS) --out build/crossings/blocks || status=$$?; \
 	$(SIGNOFF) sim benches/crossings.toml channel --corner ss_cold_high,ff_hot_low,ss_hot_low --at ibg=1n,100n --at mode=0 --out build/crossings/channel || status=$$?; \
 	exit $$status
+
+# a column of three channels on transistors at typical, with the controller of a column (not in CI):
+# 1 nA and 100 nA with the -16 dB laser, 10 nA dark
+column: rtl layout build/jestra_ctrl_c3.vvp build/ctrl_timing_c3.inc
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --out build/column
 
 # the controller around the real-number model, and its reset test
 logic:

@@ -26,28 +26,12 @@ rsplit2 split2 0 1meg
 vstrobe strobe_points 0 pulse(0 1 {tframe0 + 1n} {ctrl_edge} {ctrl_edge} {ctrl_strobe_end*tcycle - ctrl_edge} {framelen})
 rstrobe strobe_points 0 1meg
 
-* clock and reset
-vclock clock_control 0 dc 1
-aclock clock_control clk_d clock
-.model clock d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
-vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst + 5n} {vdd})
-rrst rst_src rst_n 1k
-
-* threshold 44
-athr5 thr5_d tie_high
-athr4 thr4_d tie_low
-athr3 thr3_d tie_high
-athr2 thr2_d tie_high
-athr1 thr1_d tie_low
-athr0 thr0_d tie_low
-.model tie_high d_pullup
-.model tie_low d_pulldown
+.include ctrl_common.inc
 
 * bridges and controller
 * The outputs follow the module's port order. sel_d and eq_d, a column's select and equaliser, are
 * constant with one channel and load nothing.
 ain [rst_n hit] [rst_n_d hit_d] ctrl_in
-.model ctrl_in adc_bridge in_low={0.35 * vdd} in_high={0.65 * vdd}
 actrl [clk_d rst_n_d hit_d thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d]
 + [mpy_p_d mpy_n_d int_rst_d preset_d cmp_clk_d trim7_d trim6_d trim5_d trim4_d
 +  trim3_d trim2_d trim1_d trim0_d detect_d frame_d cal_done_d cal_fail_d laser_sync_d
@@ -57,4 +41,3 @@ aout [mpy_p_d mpy_n_d int_rst_d preset_d cmp_clk_d trim7_d trim6_d trim5_d trim4
 +  trim3_d trim2_d trim1_d trim0_d detect_d frame_d cal_done_d cal_fail_d laser_sync_d]
 + [mpy_p mpy_n int_rst preset cmp_clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 +  detect frame cal_done cal_fail laser_sync] ctrl_out
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise={ctrl_edge} t_fall={ctrl_edge}
