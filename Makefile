@@ -29,13 +29,16 @@ build/ctrl_timing_c%.inc: benches/ctrl_timing.sv rtl/jestra_ctrl.sv
 	iverilog -g2012 -s ctrl_timing -P ctrl_timing.CHANNELS=$* -o build/ctrl_timing_c$*.vvp $^
 	vvp -n build/ctrl_timing_c$*.vvp +out=$@
 
-# the controller with one channel against the one before the column, output by output over
-# calibrations, run frames and resets (not in CI)
+# the controller with one channel against the one before the column (revision REFERENCE_RTL):
+# a proof by induction in Yosys, and a simulation compared output by output over calibrations,
+# run frames and resets (not in CI)
 REFERENCE_RTL := 91663b1
 ctrl-equivalence:
 	mkdir -p build/equivalence
 	git show $(REFERENCE_RTL):rtl/jestra_ctrl.sv | sed 's/^module jestra_ctrl /module jestra_ctrl_reference /' \
 	    > build/equivalence/jestra_ctrl_reference.sv
+	yosys -q -l build/equivalence/formal.log tb/jestra_equivalence.ys
+	grep "Of those cells" build/equivalence/formal.log
 	iverilog -g2012 -s jestra_equivalence_tb -o build/equivalence/equivalence.vvp tb/jestra_equivalence_tb.sv \
 	    rtl/jestra_ctrl.sv build/equivalence/jestra_ctrl_reference.sv
 	vvp -n build/equivalence/equivalence.vvp | tee build/equivalence/equivalence.log
