@@ -119,7 +119,7 @@ module ctrl_timing #(
         if (!$value$plusargs("out=%s", path))
             $fatal(1, "give the output file as +out=PATH");
         #1234 rst_n = 1'b1;
-        #(100 * 20 * (500 + 4 * CHANNELS)) ;
+        #(100 * 20 * (COLUMN ? 500 + 4 * CHANNELS : 500)) ;
         if (first_strobe < 0 || reset_at < 0 || mpy_p_fall < 0 || mpy_n_fall < 0 || decide_at < 0
             || cal_done_at < 0 || preset_end < 0 || laser_at < 0)
             $fatal(1, "an event of the frame never came");

@@ -26,6 +26,11 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 40
 
+# Pins stay off the right edge. The platform's met4 straps stand every 13.57 um from 13.57 um into
+# the core, and where the core's right side reaches the next one, that strap runs under the right
+# edge's met3 pins and its via stacks come within spacing of them.
+export PLACE_PINS_ARGS = -exclude right:*
+
 # timing repair waits for the clock tree, whose arrival sets the port budgets
 # (the flow unsets SDC_FILE by then, so the hook gets the SDC under its own name)
 export SKIP_CTS_REPAIR_TIMING = 1
