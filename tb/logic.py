@@ -64,17 +64,17 @@ def channel_cases(folder):
     program = build(folder, "jestra_tb")
     if program is None:
         return None
-    return model_cases(folder, program, CASES, "calibration")
+    return model_cases(folder, program, CASES)
 
 
 def column_cases(folder):
     program = build(folder, "jestra_column_tb", COLUMN_CHANNELS)
     if program is None:
         return None
-    return model_cases(folder, program, COLUMN_CASES, "channel ")
+    return model_cases(folder, program, COLUMN_CASES, per_channel=True)
 
 
-def model_cases(folder, program, cases, summary_start):
+def model_cases(folder, program, cases, per_channel=False):
     if not Path(PARAMS).is_file():
         print(f"{program.stem}: missing {PARAMS}")
         return None
@@ -89,13 +89,14 @@ def model_cases(folder, program, cases, summary_start):
             print("\n".join(text.splitlines()[-10:]))
             return None
         failures += count
-        summary = [line for line in text.splitlines() if line.startswith(summary_start)]
-        if summary_start == "calibration":
-            print(f"case {name}: {count} failures; " + "; ".join(summary))
-        else:
+        if per_channel:
             print(f"case {name}: {count} failures")
-            for line in summary + [line for line in text.splitlines() if line.startswith("calibration")]:
-                print(f"  {line}")
+            for line in text.splitlines():
+                if line.startswith("channel ") or line.startswith("calibration"):
+                    print(f"  {line}")
+        else:
+            summary = [line for line in text.splitlines() if line.startswith("calibration")]
+            print(f"case {name}: {count} failures; " + "; ".join(summary))
         for line in text.splitlines():
             if line.startswith("FAIL") or line.startswith("further"):
                 print(f"  {name}: {line}")
