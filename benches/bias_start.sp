@@ -4,6 +4,9 @@ bias generator start-up on a supply ramp
 .include ../circuits/bias.spice
 .include ../circuits/chanbias.spice
 
+* trapezoidal integration rings on the ammeters by a few picoamperes, a tenth of iq, so gear is used
+.option method=gear
+
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vramp ramp_len 0 {ramp}
 vsupply vdd_final 0 {vdd}
@@ -46,6 +49,12 @@ vmmin mi imin 0
 * copier cascode gates
 cvcp vcp 0 0.3p
 
+* iq and imin are also read at the channel's own devices, because their diode loads charge on
+* 20 pA for most of a millisecond whatever the gate lines do
+.save all
++ @m.xcb.xm15.msky130_fd_pr__pfet_01v8_hvt[id] @m.xcb.xm15c.msky130_fd_pr__pfet_01v8[id]
++ @m.xcb.xm18.msky130_fd_pr__nfet_01v8[id] @m.xcb.xm18c.msky130_fd_pr__nfet_01v8[id]
+
 .control
 set wr_singlescale
 op
@@ -62,25 +71,56 @@ let vr_end = v(xbias.vr)[last]
 let tail_end = i(vmtail)[last]
 let folp_end = i(vmfp)[last]
 let foln_end = i(vmfn)[last]
+let i_q = @m.xcb.xm15.msky130_fd_pr__pfet_01v8_hvt[id]
+let i_qc = @m.xcb.xm15c.msky130_fd_pr__pfet_01v8[id]
+let i_min = @m.xcb.xm18.msky130_fd_pr__nfet_01v8[id]
+let i_minc = @m.xcb.xm18c.msky130_fd_pr__nfet_01v8[id]
+let i_vcp = v(vdd) - v(vcp)
 let err_vr = abs(v(xbias.vr) / vr_end - 1)
 let err_tail = abs(i(vmtail) / tail_end - 1)
 let err_folp = abs(i(vmfp) / folp_end - 1)
 let err_foln = abs(i(vmfn) / foln_end - 1)
+let err_pre = abs(i(vmpre) / i(vmpre)[last] - 1)
+let err_dac = abs(i(vmdac) / i(vmdac)[last] - 1)
+let err_q = abs(i_q / i_q[last] - 1)
+let err_qc = abs(i_qc / i_qc[last] - 1)
+let err_min = abs(i_min / i_min[last] - 1)
+let err_minc = abs(i_minc / i_minc[last] - 1)
+let err_vcp = abs(i_vcp / i_vcp[last] - 1)
 meas tran t_vr when err_vr=0.02 cross=last
 meas tran t_tail when err_tail=0.02 cross=last
 meas tran t_folp when err_folp=0.02 cross=last
 meas tran t_foln when err_foln=0.02 cross=last
+meas tran t_pre when err_pre=0.02 cross=last
+meas tran t_dac when err_dac=0.02 cross=last
+meas tran t_q when err_q=0.02 cross=last
+meas tran t_qc when err_qc=0.02 cross=last
+meas tran t_min when err_min=0.02 cross=last
+meas tran t_minc when err_minc=0.02 cross=last
+meas tran t_vcp when err_vcp=0.02 cross=last
 
 let t_settle = t_vr
-if t_tail > t_settle
-  let t_settle = t_tail
+foreach t_line t_tail t_folp t_foln t_pre t_dac t_q t_qc t_min t_minc t_vcp
+  if $t_line > t_settle
+    let t_settle = $t_line
+  end
 end
-if t_folp > t_settle
-  let t_settle = t_folp
+
+* a current that still moves by half a percent over the last 100 us has no final value yet, so
+* the run counts as not settled
+let t_late = time[last] - 100u
+set t_late_s = $&t_late
+let drift = 0
+foreach err_line err_vr err_tail err_folp err_foln err_pre err_dac err_q err_qc err_min err_minc err_vcp
+  meas tran err_late find $err_line at=$t_late_s
+  if err_late > drift
+    let drift = err_late
+  end
 end
-if t_foln > t_settle
-  let t_settle = t_foln
+if drift > 0.005
+  let t_settle = time[last]
 end
+
 let startup_us = (t_settle - $t162_s) * 1e6
 if startup_us < 0
   let startup_us = 0

@@ -11,10 +11,10 @@ XC1 vx vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole at vx, about 1 p
 * start-up
 XMS1 pg pg vx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode, conducts while vx sits a vt below pg
 
-* nmos reference, 25 na
-XM5A n5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.5 as=4.5 pd=31.58 ps=31.58 $ series pair, 25 na from xm4
-XM5B ng pg n5 vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.5 as=4.5 pd=31.58 ps=31.58 $ drain half, raises output resistance
-XM6 ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, low vds needed at outputs
+* nmos reference, 100 na
+XM5A n5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.5 as=4.5 pd=31.58 ps=31.58 mult=4 m=4 $ four series pairs, 100 na from xm4 to charge 64 channels' tails on ng
+XM5B ng pg n5 vdd sky130_fd_pr__pfet_01v8 w=15.5 l=2 nf=1 ad=4.5 as=4.5 pd=31.58 ps=31.58 mult=4 m=4 $ drain half, raises output resistance
+XM6 ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4 $ four weak-inversion units at 25 na, low vds needed at outputs
 
 * cascode bias, about 0.15 v above ng
 XM21 nc pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 25 na
@@ -41,12 +41,20 @@ XM23 pc3 vcp pc2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.
 XM24 vcp vcp pc3 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 
 * gate lines of the picoampere currents
-XM19 n19 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 na, apart from the stack that starves at 1.62 v
-XM19C pq nc n19 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, drain follows vdd
-XM20 pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 na pmos diode
-XM16 n16 pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm20, 1 na
-XM16C nq pq n16 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide cascode, keeps xm16 saturated
-XM17 nq nq vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ deep weak inversion, gate line of imin
+XM19 n19 ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=12.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64 $ 64 units of 1 na, apart from the stack that starves at 1.62 v
+XM19C pq nc n19 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64 $ cascode, drain follows vdd
+XM20 pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=64 m=64 $ 64 units of 1 na, so xm15 still copies 1:50 and the line has 64 na
+XM16 n16 pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=32 m=32 $ 32 copies of an xm20 unit, 32 na
+XM16C nq pq n16 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=32 m=32 $ wide cascode, keeps xm16 saturated
+XM17 nq nq vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 mult=32 m=32 $ gate line of imin, 32 units of 1 na in deep weak inversion, xm18 copies 1:50
+
+* pq kick
+* pq comes down from vdd on its own current, which at 1 na a unit takes about a millisecond with
+* 64 channels' gates. xm27 pulls it down while nq is below its level, so that pq and nq settle
+* from the side on which their diodes conduct hard.
+XM25 kick pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ about 1 na a unit from the core, holds kick high while nq is low
+XM26 kick nq vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 mult=4 m=4 $ about 5 na at nq's level, over twice xm25, so kick rests at ground
+XM27 pq kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gate for a quick release, off it leaks picoamperes against 64 na
 
 * wire loads
 C1 vx vss 2f
@@ -60,4 +68,5 @@ C11 pc3 vss 1f
 C7 pq vss 3f
 C8 nq vss 3f
 C9 vcp vss 5f
+C12 kick vss 1f
 .ends bias

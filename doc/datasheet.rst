@@ -464,5 +464,8 @@ trimdac      PMOS units W = 2, L = 8 of 0.3 nA, seven thermometer segments of 32
 latch        StrongARM with an 8 um input pair, NOR set-reset latch behind two NOR3 hold
              gates, hold window from a res_high_po of 350 kohm and a 150 fF MIM
 bias         constant-Vgs loop with 4.6 Mohm res_high_po (about 100 nA), 1 pF compensation,
-             lvt start-up diode, cascoded mirrors
+             lvt start-up diode, cascoded mirrors. Reference diodes of 100 nA (``ng``),
+             64 nA (``pq``) and 32 nA (``nq``), each at its former current density, drive
+             the gates of 64 channels, and ``pq`` is pulled down while ``nq`` is below
+             its level
 ============ ==========================================================================
