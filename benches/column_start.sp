@@ -138,7 +138,7 @@ let tstop = v(ramp_len) + 400u
 let t162 = v(ramp_len) * 1.62 / v(vdd_final)
 set tstop_s = $&tstop
 set t162_s = $&t162
-tran 0.2u $tstop_s 0 0.5u
+tran 0.5u $tstop_s 0 1u
 
 let npts = length(time)
 let last = npts - 1
