@@ -89,7 +89,8 @@ cwnq nq 0 320f
 
 * copier cascode gates on vcp, 64 rows
 * the three cascode gates of a channel take 10 fF to 16 fF over vcp's swing from vdd to its level
-* (charge at 1 nA and 100 nA, every corner), so a row carries 16 fF with its 5 fF of wire
+* (gate charge of the copier alone at 1 nA and 100 nA, three corners, revision f757e31), so a row
+* carries 16 fF with its 5 fF of wire
 cvcp vcp 0 1.344p
 
 * column-line sinks into the followers, gates mid-frame
