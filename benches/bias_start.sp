@@ -39,7 +39,7 @@ vmdac dr idac 0
 
 * filter m_q diode on vn
 vvn vn 0 0.4
-xmq iq_n iq_n vn 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq iq_n iq_n vn 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmq iq iq_n 0
 
 * log stage imin diode
