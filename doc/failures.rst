@@ -201,3 +201,27 @@ Log diodes taken as answering their sources as strongly as their gates
 
 Charge at each window's start
    Each window's start takes from either integrator a charge that grows with its distance from the other one, as well as the common charge that the window weights carry. Across the first 2.5 us of each window the transistors lost up to 0.9 mV more of the difference than the model by the fifth period at every background. A fit over the frames gave 2.6 mV per volt of the difference, about 3 fF, the same at 1, 10 and 100 nA. The model bench measures it in a frame of its own: the 10 nA run adds a dark frame whose integrators are set 80 mV apart by a fixture through the reset, and the step of the difference at each window's start, less the window's own slope, gives c_edge (5.6 fF at tt, 5.2 fF at ss_cold, 6.1 fF at ff_hot). The model takes c_edge (V_self - V_other) from each integrator at each window's start. The comparison frame is not used for it. The error is then 4.1% (tt), 3.7% (ss_cold) and 1.7% (ff_hot) at the worst background (``signoff sim signoff/jestra.toml model`` at the three corners at revision f67e6ad). With the filter's bias at L = 1 (front end, "Filter bias rising for 8 ms at ss and 70 C") the CI run at revision a10f94f gives 3.9%, 3.2% and 1.4%. What remains is the split of the common charge between the tail and the window starts, which the datasheet describes.
+
+Column mode
+-----------
+
+Picoampere gate lines slow with one channel already
+   The ``bias_start`` bench counted only the resistor's voltage, the tail and the column-line sinks, and read 65.6 us at tt. ``pq`` falls from vdd and ``nq`` rises on 1 nA, so Iq and Imin came within 2% only about 370 us after vdd reached 1.62 V at tt (10 us ramp), and had not settled within the run at ss_cold. The bench now counts Iq, Imin and vdd - vcp as well, read at the channel's own output devices, and fails when a current still moves by more than 0.5% over its last 100 us.
+
+Column bias too slow with 64 channels' gates
+   Each channel hangs about 66 fF on ``ng``, 61 fF on ``pq`` and on ``nq`` and 21 fF on ``vcp``, 4.2 pF and 3.9 pF at 64 rows. With the channel's bias the start-up with 64 channels' gates read 400 to 582 us at every corner. Scaling the reference diodes with the current that feeds them (``ng`` four times, ``pq`` 64 times, ``nq`` 32 times, at the same current density, so the lines keep their voltages) still left about 450 us at ss_cold, because each diode's own gates grow with it. A kick finishes the job: while ``nq`` is still low, a 2 nA pull-up holds a small NMOS on that pulls ``pq`` down hard, and as ``nq`` passes its level it grounds the kick. The column bias then starts in 107 to 135 us on the 10 us ramp and in at most 206 us on the 1 ms ramp (ff_hot), and draws 162 nA more than before.
+
+Trapezoidal ringing on picoampere ammeters
+   A settled 20 pA output read 14.8 pA through its ammeter with trapezoidal integration, against 20.0 pA at the device and 21.0 pA at the operating point. Both start-up benches integrate with Gear.
+
+Multiplier on a subcircuit instance
+   ``m=64`` on a subcircuit instance was not applied in ngspice-45 here (a copier instance left its ``pd`` at -171 V). The start-up bench writes its 64 rows as instances and puts ``m`` only on kit devices.
+
+Column bench reading the slot before
+   The first run of ``make column`` ended channel 0 at code 148 against 84, and flagged the dark channel in the three laser frames. The controller in d_cosim shows each output 5 us after the edge that made it, which suits the channel's reading 10 cycles after its strobe, but a column reads ``hit`` four cycles after its strobe, so every read came before the strobe had reached the latch and each channel took the decision of the slot before. The column's include runs the controller at a 3 us delay, still longer than the 2 us analog step.
+
+Extra flip-flops in the channel's controller
+   With one channel the gap flag and the slot counter survived synthesis as three flip-flops, because the gap flag fed back on itself and Yosys could not see that it stays low. Its next value is gated by the column parameter.
+
+Routing time of the controller's flow
+   The two new ports' tie cells made the die 60 nm wider, so that the next metal 4 strap of the power grid fell under the right edge's metal 3 pins, whose vias came within spacing of two pins. Detailed routing took 852 s over about 30 iterations instead of 44 s, though it ended with no violation. The pins are kept off the right edge.
