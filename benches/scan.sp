@@ -27,8 +27,8 @@ scan: eight channels read in turn by the column's shared comparator
 .csparam gain_guess = 5
 .csparam fraction = 0.77
 .csparam span = 8m
-.csparam spread = 1.5m
-.csparam searches = 4
+.csparam spread = 2m
+.csparam searches = 5
 .csparam large = 0.2
 
 vsup vdd 0 {vdd}
