@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/jestra.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl layout venv check channel column cases crossings logic flow flow-column column-model ctrl-equivalence model-params sweeps doc doc-core test clean
+.PHONY: all rtl layout venv check channel column scan cases crossings logic flow flow-column column-model ctrl-equivalence model-params sweeps doc doc-core test clean
 
 all: rtl
 
@@ -93,6 +93,11 @@ crossings: rtl layout
 # 1 nA and 100 nA with the -16 dB laser, 10 nA dark
 column: rtl layout build/jestra_ctrl_c3.vvp build/ctrl_timing_c3.inc
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --out build/column
+
+# the column's readout with mismatch (not in CI, which runs the scan bench without mismatch at every
+# corner): two samples at typical
+scan:
+	$(SIGNOFF) sim $(CONFIG) scan --corner tt --samples 2 -j 2 --out build/scan
 
 # the controller around the real-number model, and its reset test
 logic:
