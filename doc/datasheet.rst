@@ -63,11 +63,14 @@ int_rst      out       integrator reset
 preset       out       filter preset, high in frames 0 to 2
 cmp_clk      out       latch strobe
 trim[7:0]    out       128 until the search, then the trial codes, then c* - thr
-detect       out       decision of the last frame, after cal_done
+detect       out       decision of the last frame, after cal_done (one a channel)
 frame        out       one cycle per frame
 cal_done     out       high from frame 12 on
 cal_fail     out       c* was 255 or below thr; the code is then saturated (0, or 255 - thr)
+                       (one a channel)
 laser_sync   out       10 kHz laser phase, low until the frame after cal_done
+sel          out       one-hot select of a column's slot (one a channel, held high with one)
+eq           out       preamplifier equaliser of a column's slot (held low with one channel)
 ============ ========= ================================================================
 
 Calibration
@@ -349,6 +352,86 @@ The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L 
 
 The copier's margin falls under its row at the crossings of passives against transistors because the vcp replica's current follows the bias resistor while the copier's current does not; it is listed in ``signoff/pending`` (``crossing_copier_margin``).
 
+Column mode
+-----------
+
+A column of N channels shares one comparator. Each channel keeps its core, its own tail, filter and floor currents (``chanbias``) and its two followers, which become the row's source followers onto the two column lines ``fp`` and ``fn`` through NMOS select switches. The column-line sinks, the preamplifier, the trim DAC, the latch and the bias core are shared (``circuits/column.spice``, eight rows of ``circuits/row.spice``). The channel is the same circuit as a column of one, with its select held on and the equaliser off.
+
+The preamplifier's outputs carry long diode loads with a cross-coupled pair, about a microsecond's time constant, so in a column a slot would otherwise leave a fifth to a half of the slot before at the strobe. An NMOS switch (W = 1, L = 0.15) shorts ``oa`` and ``ob`` while the channel and its code change and releases them two cycles before the strobe. Each channel's per-channel currents come from devices in its row whose gates are the column's gate lines, so a channel's mismatch moves only its own currents. The column bias drives the gates of up to 64 rows: its reference diodes run at four times (``ng``), 64 times (``pq``) and 32 times (``nq``) their former currents at the same current density, and ``pq`` is pulled down during start-up until ``nq`` reaches its level. This costs 162 nA of the column's supply and starts the bias with 64 rows' gates within the 250 us of the bias row.
+
+Column ports
+~~~~~~~~~~~~
+
+============== ============== ==========================================================
+Port           Direction      Meaning
+============== ============== ==========================================================
+vdd, vss       supply         1.62 V to 1.98 V, ground
+pd0 to pd7     analog input   the rows' photodiode cathodes
+mpy_p, mpy_n   digital input  steering phases, every row
+int_rst        digital input  resets every row's C2 and C3
+preset         digital input  shorts every row's filter
+cmp_clk        digital input  latch strobe
+eq             digital input  shorts the preamplifier's outputs
+sel0 to sel7   digital input  connects row k's followers to the column lines
+trim[7:0]      digital input  trim code of the row in its slot
+hit            digital output decision held from one strobe to the next
+============== ============== ==========================================================
+
+Slot timing
+~~~~~~~~~~~
+
+``jestra_ctrl`` with CHANNELS = N opens each frame with a readout gap of N slots of four cycles, then runs the five periods of the channel. A frame is 500 + 4N cycles (532 us for eight channels). The cycles below are counted from the frame's start, and the events of the first period repeat in the four after it.
+
+==================== ========================================================================
+Cycle                Event
+==================== ========================================================================
+4k                   ``sel[k]`` rises, ``trim`` takes channel k's code, ``eq`` high, ``frame``
+                     pulses with k = 0
+4k + 1, 4k + 2       ``eq`` low, the preamplifier settles
+4k + 3               ``cmp_clk`` strobes; ``sel[k]`` falls at 4k + 4
+4k + 7               channel k's ``hit`` is read (4N + 3, in the first period, for the last)
+4N + 1               ``int_rst`` resets every row
+4N + 2 to 4N + 49    ``mpy_p`` high
+4N + 52 to 4N + 99   ``mpy_n`` high
+4N to 4N + 49        ``laser_sync`` high after ``cal_done``, low in the gap
+==================== ========================================================================
+
+Outside the gap every ``sel`` is low. The calibration is the channel's: three preset frames, one settling frame and eight search frames, in each of which every channel tries its own bit in its own slot, so ``cal_done`` rises in frame 12 (6.4 ms from reset for eight channels, 9.3 ms for 64, so the 10 ms of the calibration row is passed above 76 channels). Each channel then runs at its own c* - thr. ``detect`` and ``cal_fail`` are vectors of N, and ``cal_fail[k]`` follows the channel's rule. With CHANNELS = 1 ``sel`` is held high and ``eq`` low, and every other output is the former controller's, cycle by cycle (``make ctrl-equivalence``: an induction proof in Yosys against the controller before the column mode, and 151,790 compared samples over 159 frames with random ``hit``, thresholds and resets).
+
+Column results
+~~~~~~~~~~~~~~
+
+@COLUMN_CI@
+
+``make column`` runs three rows on transistors at tt through start-up, calibration, two background frames and three frames with the -16 dB laser, with the controller of a column in d_cosim: row 0 at 1 nA and row 1 at 100 nA take the laser, row 2 at 10 nA stays dark. The core is the drawn one as extracted. At revision d29fa61 every laser frame tripped and no background or dark frame did:
+
+============================================ ===================================================
+Figure                                       Result
+============================================ ===================================================
+Missed laser frames, 1 nA and 100 nA         0 of 3, 0 of 3
+False frames, 1 nA and 100 nA rows           0 of 2, 0 of 2
+False frames, dark row at 10 nA              0 of 5 (largest frame-end difference -0.44 mV)
+Smallest frame-end signal at -16 dB          85.3 mV (1 nA), 100.9 mV (100 nA)
+Codes after calibration                      84, 85, 85; no ``cal_fail``, no undecided read
+Calibration time from vdd at 1.62 V          6.19 ms, set by ``cal_done``
+============================================ ===================================================
+
+The supply of the column over the background frames splits into each row's own current, less its photocurrent, and the shared blocks' 1.03 uA. The shared current is below the channel's because the column-line sinks carry current only while a row is selected.
+
+========== =================== =============================== ===============================
+Background Row's own current   Per channel, three channels     Per channel, eight (estimate)
+========== =================== =============================== ===============================
+1 nA       10.1 nA             0.354 uA (budget 0.44 uA)       0.139 uA (budget 0.17 uA)
+10 nA      31.0 nA             0.375 uA (budget 0.46 uA)       0.160 uA (budget 0.19 uA)
+100 nA     255.1 nA            0.599 uA (budget 0.69 uA)       0.384 uA (budget 0.41 uA)
+========== =================== =============================== ===============================
+
+The budget is 2.5 Idc + 2 nA + 1.3 uA / N. The eight-channel figures add an eighth of the three-channel run's shared current to each row's own, so they leave out the sinks' longer gap.
+
+On the real-number model (``make column-model`` at revision f7cbc54, offsets drawn with a sigma of 0.031 of the DAC's span for each channel and once for the comparator) a column of eight ends every search on the model's balance, detects 25 of 25 laser frames and no background frame, and raises ``cal_done`` at 6.42 ms. A column of 64 does the same over 165 laser and 155 background frames, with codes from 102 to 142 and ``cal_done`` at 9.33 ms. The logic bench's column case (eight channels around the model) checks the slot schedule, the one-hot select, each channel's code against its model offset, ``detect`` per channel at 1, 10 and 100 nA, ``cal_fail`` for two channels balanced past either end of the DAC (codes 0 and 211) and a reset in the middle of calibration; the planted slip ``mpy_n_window`` fails it with the channel's cases (619 failures in all). The controller of eight channels through the flow (``make flow-column`` at revision f7cbc54) has 1,189 cells (10,065 um2) after synthesis and 208 flip-flops, on a die of 160.6 um, with no router violation, 492.2 ns of setup slack and 0.163 ns of hold slack at a 5% derate.
+
+The column is a first cut at typical. The ``scan`` rows run without mismatch at every corner in CI and with two mismatch samples at tt in ``make scan``; the three-row transistor run is at tt only. At each gap's start the column lines rise from ground, where the sinks left them in the periods, and kick the gate line ``ng`` by about 30 mV through the sinks' large devices, so the DAC's reference current runs about 10% high for some 300 us. It repeats every frame, so the calibration takes it in, but the DAC's step in the slot timing is about 10% above the one the trim bench measures. These and the scan bench's processor time are listed in ``signoff/pending``.
+
 Drawn core
 ----------
 
@@ -424,14 +507,14 @@ Against the modulation frequency the correlation passes 10 kHz and its odd multi
 Controller implementation
 -------------------------
 
-The logic bench (``tb/jestra_tb.sv``, run by ``tb/logic.py``) runs ``jestra_ctrl`` around the model with its typical parameters and checks the frame schedule, the search result against the model's balance within one step, the operating code, ``cal_fail`` at both ends of the DAC's range, ``laser_sync`` held low until ``cal_done`` and starting at a frame boundary, ``detect`` against the model's decision, and a reset in the middle of the search. The reset test (``tb/jestra_reset_tb.sv``) counts outputs that are unknown after ``rst_n`` is asserted and released. Both print their figures to the ``logic`` bench; the planted slip ``mpy_n_window`` (MPY- one cycle short) must fail the logic bench.
+The logic bench (``tb/jestra_tb.sv``, run by ``tb/logic.py``) runs ``jestra_ctrl`` around the model with its typical parameters and checks the frame schedule, the search result against the model's balance within one step, the operating code, ``cal_fail`` at both ends of the DAC's range, ``laser_sync`` held low until ``cal_done`` and starting at a frame boundary, ``detect`` against the model's decision, and a reset in the middle of the search. Its column case (``tb/jestra_column_tb.sv``) runs eight channels around the model's column (section Column mode). The reset test (``tb/jestra_reset_tb.sv``) counts outputs that are unknown after ``rst_n`` is asserted and released, with one channel and with eight. Both print their figures to the ``logic`` bench; the planted slip ``mpy_n_window`` (MPY- one cycle short) must fail the logic bench.
 
 ``flow/run_flow.py`` takes the controller through OpenROAD-flow-scripts for sky130hd with both Liberty corners (ss_100C_1v60 and ff_n40C_1v95), a 5% derate early and late, and half the 1 us period as input and output delay.
 
 ============================== =====================================================
 Figure                         Result
 ============================== =====================================================
-Cells after synthesis          325 cells, 2,676 um2
+Cells after synthesis          326 cells, 2,680 um2, with the tie cells of ``sel`` and ``eq``
 Placed and routed              435 cells (50 flip-flops), 3,181 um2, with 77 tap cells;
                                die 83.8 um by 83.8 um at 40% utilisation
 Router violations              0
@@ -439,7 +522,7 @@ Worst setup slack, 5% derate   492.1 ns (slow corner)
 Worst hold slack, 5% derate    0.147 ns (fast corner)
 ============================== =====================================================
 
-The sizes come from the flow's run at revision 9318f19, with the same RTL; the violations and slacks from the CI run. The hold check that binds is the removal of ``cycle`` against the second synchroniser stage at the fast corner.
+The synthesis figure comes from the flow's run at revision f7cbc54, the placed sizes from its run at revision 9318f19, before the column's two ports added their tie cells and widened the die by 60 nm, and the violations and slacks from the CI run. The hold check that binds is the removal of ``cycle`` against the second synchroniser stage at the fast corner.
 
 Blocks
 ------
@@ -457,8 +540,12 @@ logstage     M_log and M_bl lvt W = 2, L = 1; lift diode W = 1, L = 8; 20 pA flo
              mirror; 80 fF on ``vbl`` for the baseline's phase advance
 integrator   pair lvt W = 2, L = 1 matched to M_log; hvt PMOS steering, dump and reset
              switches; C2 and C3 each four interleaved 11.18 um MIM units (1 pF)
-follower     NMOS W = 2, L = 4 on 0.25 uA sinks
-preamp       PMOS pair W = 40, L = 0.5 with 325 kohm degeneration, 0.5 uA tail, gain about 6
+follower     NMOS W = 2, L = 4 on 0.25 uA sinks, each through an NMOS select switch
+             W = 1, L = 0.15 (about 1 mV at 0.25 uA)
+preamp       PMOS pair W = 40, L = 0.5 with 325 kohm degeneration, 0.5 uA tail, gain about 6;
+             equaliser NMOS W = 1, L = 0.15 across the outputs
+chanbias     a row's own tail (W = 1.86, L = 12.5), Iq (hvt W = 1.1, L = 15 with a
+             cascode) and Imin (W = 1.27, L = 20 with a cascode) on the gate lines
 trimdac      PMOS units W = 2, L = 8 of 0.3 nA, seven thermometer segments of 32 units,
              binary 16 to 1, one dummy unit
 latch        StrongARM with an 8 um input pair, NOR set-reset latch behind two NOR3 hold

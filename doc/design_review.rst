@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9. A review of the landed channel, which ran CI in a fresh clone and held-out channel runs, added cases U1 to U8. Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
+The architecture was reviewed against the specification by reading and hand calculation before any circuit was drawn. A second reading of the architecture later added cases S1 to S3. After the first cut, the remaining work was reviewed against the landed netlists and benches and one failing trim sample's waveforms, which added cases T1 to T9. A review of the landed channel, which ran CI in a fresh clone and held-out channel runs, added cases U1 to U8. A review of the plan's column mode against the landed netlists, by reading and hand calculation, added cases C1 to C5. Each finding is kept here with its failing case, its severity, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ The architecture was reviewed against the specification by reading and hand calc
      - minor
      - One ``driver`` subcircuit (the same devices and port nodes, 71 devices), the model bench in ``model/bench``, and a one-line docstring.
      - The ``strobe`` and ``controller`` benches print the same figures on both netlists (``signoff sim`` at tt at revision 3a5ef35 and on the new drivers); the planted fault ``gap_decode`` was regenerated for the new file.
+   * - C1
+     - In a column the shared preamplifier's outputs (long diode loads with a cross-coupled pair, about 1 us) keep 22 to 45% of the slot before at a strobe one cycle after the channel and code change: a false hit next to a laser row, and a search tens of steps off.
+     - serious
+     - An NMOS equaliser across the preamplifier's outputs, high in the first cycle of a four-cycle slot and released two cycles before the strobe.
+     - ``scan`` bench (eight held rows read through the select switches, column lines, equalised preamplifier, DAC and latch, each row at its own code, around each row's balance found in the slot timing), rows ``scan_wrong`` and ``scan_memory`` at every corner in CI (@SCAN_REV@) and two mismatch samples at tt in ``make scan`` (@SCANMC@); ``make column`` at revision d29fa61: codes 84, 85 and 85, no missed or false frame.
+   * - C2
+     - CI has no room for a transistor column: 169 of its 180 processor minutes are spent, and three rows cost about 17 at one corner.
+     - serious
+     - The column's calibration and frames run on the model (``make column-model``, 8 and 64 channels) and on transistors in ``make column``, outside CI. CI adds only the ``scan`` and ``column_start`` benches. The scan bench's three runs cost about 12 processor minutes against the 5 allowed, and its mismatch samples moved to ``make scan``; listed in ``signoff/pending``.
+     - The CI time and processor minutes in the README (@CI_REV@); ``make column`` took about an hour of one core.
+   * - C3
+     - A fixed pedestal current cannot mend the dark pixel inside the 1 nA budget, because the filter removes three quarters of it.
+     - serious
+     - No pedestal; the dark pixel is stated as a limit of the channel below its 1 nA range.
+     - ``make cases`` (dark case, revision 570e1be), datasheet section Limits of the channel, ``signoff/pending`` (``dark_pixel``).
+   * - C4
+     - Every row's own current devices hang on the column's gate lines; 64 rows put about 4 pF on ``ng``, ``pq`` and ``nq``, which their 1 nA and 25 nA diodes could not start within 250 us. The channel's own ``pq`` and ``nq`` took about 370 us already, which the start-up bench never read.
+     - serious
+     - Reference diodes at four, 64 and 32 times their currents at the same density, and ``pq`` pulled down until ``nq`` reaches its level; ``bias_start`` reads Iq, Imin and ``vcp`` too.
+     - ``column_start`` bench with 64 rows' gates, row ``column_start`` at every corner and both ramps, and the tightened ``bias_startup`` row (@CI_REV@).
+   * - C5
+     - The supply per channel left out the background: each row draws 2.5 Idc besides its tail.
+     - minor
+     - The budget is 2.5 Idc + 2 nA + 1.3 uA / N.
+     - ``make column`` at revision d29fa61: 0.354, 0.375 and 0.599 uA a channel at 1, 10 and 100 nA with three rows (budget 0.44, 0.46 and 0.69 uA).

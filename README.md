@@ -11,6 +11,15 @@ Jestra is one pixel channel of a light-section range finder on SKY130 with 1.8 V
  bias (constant-Vgs, start-up) --> every current and vcp      jestra_ctrl --> drivers --> mpy, int_rst, preset, cmp_clk, trim[7:0]
 ```
 
+In column mode N channels share one comparator. Each row keeps its core, its own tail, filter and floor currents and its followers, which drive two column lines through select switches; the column-line sinks, the preamplifier (with an equaliser across its outputs), the trim DAC, the latch and the bias core are shared. The controller built with CHANNELS = N reads the rows in slots of four cycles ahead of each frame's first period.
+
+```
+ row k (k = 0 .. N-1):  core --> out_p/out_n --> followers --[sel k]--+--> fp/fn --> preamp (eq) + trim DAC --> latch --> hit
+                        chanbias: its own I_tail, Iq and Imin on the column's gate lines
+ column:  bias core with start-up, vcp, gate lines ng, nc, pq, nq, column-line sinks, preamp and DAC currents
+ jestra_ctrl #(.CHANNELS(N)): frame of 500 + 4N cycles, one trim code a row, sel[N-1:0], eq, detect[N-1:0], cal_fail[N-1:0]
+```
+
 The filter's corner is set by the gate bias of its pseudo-resistors (a 20 pA replica), not by the photocurrent. The filtered average is subtracted from the photocurrent at `sub`, and the difference, riding on a quarter of the average, drives a subthreshold log stage against a matched baseline. A weak-inversion pair matched to the log stage turns Vmod - Vbl back into a bounded current difference, which MPY+ and MPY- steer onto two 1 pF capacitors. Source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC, and a StrongARM latch behind a short hold window make the decision. The controller `jestra_ctrl` runs the frame and, at start-up, an 8-bit successive-approximation search on the DAC with the laser off.
 
 The core (copier, filter, log stage and integrator) is drawn in Magic (`layout/core.tcl`) as one cell, and every channel figure below is simulated with that core as extracted; the bias, drivers, followers, preamplifier, DAC and latch are the schematic netlists of `circuits/`.
@@ -66,6 +75,11 @@ make test       # build the controller for d_cosim and the drawn core, run both 
 make layout     # the drawn core, build/layout/core.gds, from layout/core.tcl
 make check      # unit tests of the benches' measurement scripts and of the plots' Python in build/venv
 make channel    # channel at typical and 10 nA, and build/channel/channel_frame.png of the integrators over a frame
+make column     # a column of three rows on transistors at typical (1 nA and 100 nA with the laser, 10 nA dark), about an hour
+make column-model  # columns of 8 and 64 channels on the model under the controller, into build/column_model
+make scan       # the column's readout bench with two mismatch samples at typical
+make flow-column   # the controller of eight channels through the flow, into build/flow_column
+make ctrl-equivalence  # the controller with one channel against the one before the column mode, proof and simulation
 make cases      # cases outside the specification's rows at typical: dark pixel, background steps, strong laser
 make crossings  # the block benches at the crossings of the ranges, and the channel at three of them
 make logic      # the controller's self-checking bench around the model, and its reset test in Icarus
@@ -81,14 +95,14 @@ make flow       # the controller through OpenROAD-flow-scripts ($FLOW_HOME) for 
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block, `core.spice` and `channel.spice` above them |
+| `circuits/` | one hand-written SPICE subcircuit a block; `core.spice`, `readout.spice` (preamplifier, DAC, latch) and `row.spice` join blocks, `channel.spice` is the channel and `column.spice` a column of eight |
 | `layout/core.tcl` | Magic script that draws the core; `netcap.py` prints the extracted wiring capacitance |
 | `rtl/jestra_ctrl.sv` | the controller |
-| `model/` | `jestra_channel.sv`, the real-number model of the channel, and `params_tt.txt`, its parameters at typical |
-| `tb/` | the controller's self-checking bench around the model, its reset test, and `logic.py`, which runs both |
+| `model/` | `jestra_channel.sv`, the real-number model of the channel (core, comparator and the channel around them), `jestra_column.sv`, N cores on one comparator, and `params_tt.txt`, the parameters at typical |
+| `tb/` | the controller's self-checking benches around the model (channel and column), its reset test, the equivalence bench and proof script of `make ctrl-equivalence`, and `logic.py`, which runs the logic bench |
 | `flow/` | the controller's OpenROAD-flow-scripts configuration, SDC, hooks and `run_flow.py` |
-| `model/bench/` | the model bench, `model.py` with `model_core.sp`, `model_chain.sp`, `model_frames.sp` and `model_channel.sv`, and `model_sweeps.py`, which runs the model's records on the same harness |
-| `benches/` | ngspice testbenches, with `ctrl.inc` (controller in d_cosim), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
+| `model/bench/` | the model bench, `model.py` with `model_core.sp`, `model_chain.sp`, `model_frames.sp` and `model_channel.sv`, `model_sweeps.py`, which runs the model's records on the same harness, and `model_column.py`, the columns of `make column-model` |
+| `benches/` | ngspice testbenches, with `ctrl.inc` and `ctrl_column.inc` (controller of the channel and of a three-row column in d_cosim, sharing `ctrl_common.inc`), `ctrl_timing.sv` (frame timing read off the RTL), `frame.inc` (bench-driven controls), `photodiode.inc`, `edges.py` (edge count of the channel bench) and `crossings.toml` |
 | `signoff/` | `jestra.toml` (the channel), `core.toml` (the drawn core), the project's copy of the locked limits, and `pending` |
 | `tests/` | unit tests of `edges.py`, `netcap.py` and the plots' Python in `build/venv`; `faults/` holds the planted faults, patches applied to a copy |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, the plot scripts, their pictures and `requirements.txt`, the pinned packages of the plots' Python |
