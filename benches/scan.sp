@@ -27,8 +27,9 @@ scan: eight channels read in turn by the column's shared comparator
 .csparam gain_guess = 5
 .csparam fraction = 0.77
 .csparam span = 8m
-.csparam spread = 2m
-.csparam searches = 5
+.csparam spread = 4m
+* with the column bias, channel 5's trip at ff_hot (code 167) lay more than 2 mV outside the others'
+.csparam searches = 6
 .csparam large = 0.2
 
 vsup vdd 0 {vdd}

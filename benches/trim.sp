@@ -56,7 +56,6 @@ shn hn out_n fix 0 fixture
 .csparam nframes = {nframes}
 .csparam tguard = 0.5u
 .csparam twindow = 8e-9
-.csparam near = 10e-3
 .csparam tdecide = {ctrl_strobe_end*tcycle - 10n}
 .csparam ckwidth = {ctrl_strobe_end*tcycle - tedge}
 .csparam amax = {amax}
@@ -70,9 +69,14 @@ shn hn out_n fix 0 fixture
 * the frames run at a looser tolerance, the dc readout at the project's own. Gear integration,
 * because trapezoidal steps rang on the strobe and let numerical kickback decide the latch near balance.
 * At 1e-3, Gear crosses the latch's regeneration (a time constant of about 0.25 ns) in steps of up
-* to a nanosecond and damps it, so that a decision near balance followed the decision before. Each
-* strobe with less than near (10 mV) between oa and ob runs at 1e-4 for twindow after ck's rise.
+* to a nanosecond and damps it, so that a decision near balance followed the decision before. Every
+* strobe runs at 1e-4 for twindow after ck's rise: with the window only below 10 mV between oa and
+* ob, tt sample 7 of the column bias read hit at 0.78 V after a strobe at code 128.
 .option reltol=1e-3 klu method=gear
+
+* starting guesses for the bias lines at ss_cold; without them the operating point of ss_cold
+* samples 8 and 20 failed every stepping method with the column bias
+.nodeset v(xbias.kick)=0.01 v(nq)=0.35 v(ng)=0.5 v(pq)=0.82 v(vcp)=0.244 v(xbias.vr)=0.506
 .save v(hit) v(out_p) v(out_n) v(oa) v(ob) v(ck)
 .tran 10u {tframe + nframes*framelen + 2m}
 
@@ -120,19 +124,16 @@ run
 let frame = first
 while frame <= lasttrial
   delete all
+  stop when v(ck) gt $&cklev
+  resume
+  option reltol=1e-4
+  delete all
   let last = length(time) - 1
-  if abs(v(oa)[last] - v(ob)[last]) lt near
-    stop when v(ck) gt $&cklev
-    resume
-    option reltol=1e-4
-    delete all
-    let last = length(time) - 1
-    let twindow_end = time[last] + twindow
-    stop when time gt $&twindow_end
-    resume
-    option reltol=1e-3
-    delete all
-  end
+  let twindow_end = time[last] + twindow
+  stop when time gt $&twindow_end
+  resume
+  option reltol=1e-3
+  delete all
   let tstop = tframe + (frame + 1)*framelen + tdecide
   stop when time gt $&tstop
   resume

@@ -225,3 +225,6 @@ Extra flip-flops in the channel's controller
 
 Routing time of the controller's flow
    The two new ports' tie cells made the die 60 nm wider, so that the next metal 4 strap of the power grid fell under the right edge's metal 3 pins, whose vias came within spacing of two pins. Detailed routing took 852 s over about 30 iterations instead of 44 s, though it ended with no violation. The pins are kept off the right edge.
+
+Trim samples lost with the column bias
+   The first CI run with the column bias (revision def9e5e) lost 3 of its 60 trim samples. At ss_cold samples 8 and 20 the operating point failed every stepping method, and at tt sample 7 ``hit`` read 0.78 V after the strobe of code 128 in the first search frame, a strobe that ran at reltol 1e-3 because its preamplifier outputs lay more than 10 mV apart. The trim bench now gives the solver starting values for the bias lines, and every strobe runs at 1e-4 for its first 8 ns; both samples then completed, and sample 7 decided at 1e-4. The scan bench at ff_hot stopped because channel 5's trip lay more than 2 mV outside the others' after its first frame; its search now starts 4 mV wide and halves six times.
