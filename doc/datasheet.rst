@@ -89,7 +89,7 @@ The trim DAC moves the comparator's balance in steps that are referred here to t
 Results
 -------
 
-The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone with an empty HOME at revision a10f94f, with nothing else running on the machine. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics; "model" means the real-number model with its parameters from those netlists at the same corner.
+The figures come from one CI run (``.ci/run``, which calls ``make test``) in a fresh clone with an empty HOME at revision 8914d99, with nothing else running on the machine. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and the trim rows use 20 fixed mismatch seeds at each, 60 complete samples. "Extracted core" means the drawn core as extracted, with the other blocks as schematics; "model" means the real-number model with its parameters from those netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Frame-end signal at -16 dB, smallest
      -
-     - 71.6 mV (83.6 mV at tt)
+     - 68.0 mV (83.6 mV at tt)
      - ss_cold, 1 nA
      - extracted core
    * - False frames in ten background frames
@@ -116,7 +116,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Missed -20 dB frames (stretch)
      - 0
-     - 0, smallest signal 47.8 mV
+     - 0, smallest signal 48.4 mV
      - every corner
      - extracted core
    * - Calibration time from vdd at 1.62 V
@@ -136,7 +136,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Filter corner
      - 100 Hz to 1 kHz
-     - 176.1 Hz to 330.9 Hz
+     - 176.1 Hz to 331.2 Hz
      - every corner, 1 nA and 100 nA
      - extracted core
    * - Copier margin over 4 UT
@@ -156,17 +156,17 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Largest trim step
      - 1 mV
-     - 0.79 mV
+     - 0.82 mV
      - ss_cold, 60 samples
      - extracted core
    * - Untrimmed offset over trim range, sigma
      - 0.25
-     - 0.031
+     - 0.034
      - ss_cold
      - extracted core
    * - Offset after trim
      - 1.5 mV
-     - 0.59 mV
+     - 0.64 mV
      - ff_hot, 60 samples
      - extracted core
    * - Changes of ``hit`` after the strobe falls
@@ -181,18 +181,18 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - schematic latch
    * - Comparator hysteresis, referred to out_p - out_n (no row)
      -
-     - 0.047 mV at tt, 0 at ss_cold and ff_hot, to the 0.047 mV that the search resolves
+     - 0.047 mV at tt, 0 at ss_cold, 0.33 mV at ff_hot, to the 0.047 mV that the search resolves
      - every corner
      - schematic latch
    * - Supply current, photocurrent excluded
      - 4 uA
-     - 1.30 uA at 1 nA, 1.55 uA at 100 nA
+     - 1.47 uA at 1 nA, 1.72 uA at 100 nA
      - tt
      - extracted core
-   * - Bias start-up after vdd reaches 1.62 V
+   * - Bias start-up after vdd reaches 1.62 V, Iq and Imin included
      - 250 us
-     - 83.5 us
-     - ss_cold, 10 us ramp
+     - 194.5 us (109.2 us on the 10 us ramp)
+     - ff_hot, 1 ms ramp
      - schematic
    * - Bias loop phase margin (estimate from the closed loop)
      - 45 deg
@@ -201,7 +201,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - schematic
    * - Copy mismatch of the copier at 1 nA, sigma (estimate)
      -
-     - 5.65%
+     - 7.61%
      - tt, 20 seeds
      - schematic copier
    * - 20 kHz light of the same amplitude over the 10 kHz output
@@ -211,7 +211,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - model
    * - Model against transistors, -16 dB frame signal, worst of 1, 10, 100 nA
      - 10%
-     - 3.9%, 3.2%, 1.4%
+     - 3.9%, 3.1%, 1.4%
      - tt, ss_cold, ff_hot
      - model and extracted core
    * - Failures of the controller's self-checking bench
@@ -231,7 +231,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - OpenROAD flow
    * - Worst setup and hold slack, slow and fast corners, 5% derate
      - 0 ns
-     - 492.1 ns and 0.147 ns
+     - 493.2 ns and 0.142 ns
      - slow, fast
      - OpenROAD flow
    * - Frame noise at the integrators (estimate from .noise)
@@ -254,7 +254,7 @@ A background step inside a frame's last window reads as signal in that frame, be
 Crossings of the ranges
 -----------------------
 
-Beyond the three corners, each block's shortest bench and the channel were run once, outside CI, by ``make crossings`` at revision 0650824, whose circuits and core this revision keeps: slow and cold at high supply (ss_cold_high: ss, 0 C, 1.98 V, high R and C), fast and hot at low supply (ff_hot_low: ff, 70 C, 1.62 V, low R and C), and the passives against the transistors (ss_cold_fast_rc: ss, 0 C, 1.62 V, low R and C; ff_hot_slow_rc: ff, 70 C, 1.98 V, high R and C). The core is the extracted one; the channel ran at the first two crossings.
+Beyond the three corners, each block's shortest bench and the channel were run once, outside CI, by ``make crossings`` at revision 0650824, whose core this revision keeps: slow and cold at high supply (ss_cold_high: ss, 0 C, 1.98 V, high R and C), fast and hot at low supply (ff_hot_low: ff, 70 C, 1.62 V, low R and C), and the passives against the transistors (ss_cold_fast_rc: ss, 0 C, 1.62 V, low R and C; ff_hot_slow_rc: ff, 70 C, 1.98 V, high R and C). The core is the extracted one; the channel ran at the first two crossings.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +350,8 @@ The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L 
      - 21.5%, missed as at the corners
      -
 
+The column mode redrew the bias since (section Column mode) and added the select switches and the equaliser. With the redrawn bias the start-up at the five crossings reads at most 204.7 us on the ``bias_start`` bench and 214.7 us with the gates of 64 rows (ff_hot_slow_rc on the 1 ms ramp), from ``signoff sim`` of ``benches/crossings.toml`` at revision 26b0e78; the other figures of the table were not run again.
+
 The copier's margin falls under its row at the crossings of passives against transistors because the vcp replica's current follows the bias resistor while the copier's current does not; it is listed in ``signoff/pending`` (``crossing_copier_margin``).
 
 Column mode
@@ -401,7 +403,21 @@ Outside the gap every ``sel`` is low. The calibration is the channel's: three pr
 Column results
 ~~~~~~~~~~~~~~
 
-@COLUMN_CI@
+In CI (revision 8914d99) the ``scan`` bench holds eight rows' integrator outputs on their 1 pF capacitors, each row at its own code (104 to 167), and reads them through the select switches, the column lines, the equalised preamplifier, the DAC and the latch in the slot timing. Each row's balance is searched in that timing, and the test frames set the rows alternately 200 mV and half a trim step from it, with every large difference of either sign ahead of each small one. The ``column_start`` bench starts the column bias with the gates of 64 rows on its lines.
+
+=================================================== ============ ===================================== =============
+Figure                                              Limit        Result                                Where
+=================================================== ============ ===================================== =============
+Wrong decisions, 200 mV and half a step             0            0                                     every corner
+Decisions that change with the slot before          0            0 (0.002 to 0.004 mV of memory)       every corner
+Settled fraction of the preamplifier at the strobe               0.76, 0.83, 0.74                      tt, ss_cold, ff_hot
+Settling error at the strobe, referred to the input              0.23, 0.24, 0.32 mV (0.49 to 0.72 of  tt, ss_cold, ff_hot
+                                                                 a step)
+Start-up of the column bias with 64 rows' gates     250 us       206.4 us (107.3 to 134.7 us on the    ff_hot, 1 ms ramp
+                                                                 10 us ramp)
+=================================================== ============ ===================================== =============
+
+The settling error is the difference between the preamplifier's output at the strobe and its settled value for the same input, and most of it is a shift with the code that the calibration takes in. With two mismatch samples at tt (``make scan`` at revision 84cb320, with the search then 2 mV wide in five frames) there was no wrong or slot-dependent decision either, with a settled fraction of 0.77 to 0.78.
 
 ``make column`` runs three rows on transistors at tt through start-up, calibration, two background frames and three frames with the -16 dB laser, with the controller of a column in d_cosim: row 0 at 1 nA and row 1 at 100 nA take the laser, row 2 at 10 nA stays dark. The core is the drawn one as extracted. At revision d29fa61 every laser frame tripped and no background or dark frame did:
 
@@ -488,13 +504,13 @@ The ``model`` bench takes every parameter at its corner from simulations of the 
      - 3.9% (1 nA, +3.9%; 10 nA, +2.2%; 100 nA, +2.4%)
      - 0.024
    * - ss_cold
-     - 3.2% (1 nA, +3.2%; 10 nA, +1.4%; 100 nA, +1.3%)
+     - 3.1% (1 nA, +3.1%; 10 nA, +1.3%; 100 nA, +1.3%)
      - 0.018
    * - ff_hot
-     - 1.4% (1 nA, +0.7%; 10 nA, -1.4%; 100 nA, -0.9%)
+     - 1.4% (1 nA, +0.6%; 10 nA, -1.4%; 100 nA, -0.9%)
      - 0.024
 
-The figures come from the CI run at revision a10f94f; a positive error means that the model reads high. Besides the blocks above, the model carries the coupling between the two integrating capacitors (21.8 fF), the off switches' leakage from the ``leakage`` deck at its corner (3.4 pA at ff_hot, picoamperes' thousandths elsewhere), and a charge c_edge (V_self - V_other) that each window's start takes from either integrator, 5.2 fF to 6.1 fF, measured in a dark frame of the 10 nA run whose integrators a fixture sets 80 mV apart; the comparison frame is not used for any parameter. The error that remains comes from how the integrators' common charge is split. A transistor run of the 1 nA frames at tt, set beside the model window by window (outside CI, on the CI run's netlists and parameters), shows the model's charge in the middle of each window 5.4% above the transistors' in the first period and 1.1% above in the last, and its difference high by about as much (7.4% to 0.9%), while the window starts agree within about 0.3 mV. The transistors' tail current hardly moves with the integrators' level in mid-window, and the total charge of a window falls with the level because each window's start takes less as the integrators near the dump node. The model puts the whole fall into the tail current (about 11% per volt), so its tail is too high early in the frame. Under the planted fault ``gap_decode`` the model misses the transistors by 2.9e5% to 4.3e5% at 10 nA, at every corner.
+The figures come from the CI run at revision 8914d99; a positive error means that the model reads high. Besides the blocks above, the model carries the coupling between the two integrating capacitors (21.8 fF), the off switches' leakage from the ``leakage`` deck at its corner (3.4 pA at ff_hot, picoamperes' thousandths elsewhere), and a charge c_edge (V_self - V_other) that each window's start takes from either integrator, 5.2 fF to 6.1 fF, measured in a dark frame of the 10 nA run whose integrators a fixture sets 80 mV apart; the comparison frame is not used for any parameter. The error that remains comes from how the integrators' common charge is split. A transistor run of the 1 nA frames at tt, set beside the model window by window (outside CI, on the CI run's netlists and parameters), shows the model's charge in the middle of each window 5.4% above the transistors' in the first period and 1.1% above in the last, and its difference high by about as much (7.4% to 0.9%), while the window starts agree within about 0.3 mV. The transistors' tail current hardly moves with the integrators' level in mid-window, and the total charge of a window falls with the level because each window's start takes less as the integrators near the dump node. The model puts the whole fall into the tail current (about 11% per volt), so its tail is too high early in the frame. Under the planted fault ``gap_decode`` the model misses the transistors by 2.9e5% to 3.4e5% at 10 nA, at every corner.
 
 The records below are too long for CI and come from the model at typical (``make sweeps`` at revision 570e1be, ``model/bench/model_sweeps.py`` and ``doc/plot_model.py``). Between -10 dB and the first missed frame the frame-end signal falls with the laser's amplitude, and the model detects every frame down to -29 dB at 1 nA, -30 dB at 10 nA and -31 dB at 100 nA. With no noise in the model these levels are set by the 44-step threshold alone; on silicon the frame noise (2.4 mV rms at 1 nA, an estimate) and the calibration's scatter come on top.
 
@@ -518,8 +534,8 @@ Cells after synthesis          326 cells, 2,680 um2, with the tie cells of ``sel
 Placed and routed              435 cells (50 flip-flops), 3,181 um2, with 77 tap cells;
                                die 83.8 um by 83.8 um at 40% utilisation
 Router violations              0
-Worst setup slack, 5% derate   492.1 ns (slow corner)
-Worst hold slack, 5% derate    0.147 ns (fast corner)
+Worst setup slack, 5% derate   493.2 ns (slow corner)
+Worst hold slack, 5% derate    0.142 ns (fast corner)
 ============================== =====================================================
 
 The synthesis figure comes from the flow's run at revision f7cbc54, the placed sizes from its run at revision 9318f19, before the column's two ports added their tie cells and widened the die by 60 nm, and the violations and slacks from the CI run. The hold check that binds is the removal of ``cycle`` against the second synchroniser stage at the fast corner.

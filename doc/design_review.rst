@@ -166,12 +166,12 @@ The architecture was reviewed against the specification by reading and hand calc
      - In a column the shared preamplifier's outputs (long diode loads with a cross-coupled pair, about 1 us) keep 22 to 45% of the slot before at a strobe one cycle after the channel and code change: a false hit next to a laser row, and a search tens of steps off.
      - serious
      - An NMOS equaliser across the preamplifier's outputs, high in the first cycle of a four-cycle slot and released two cycles before the strobe.
-     - ``scan`` bench (eight held rows read through the select switches, column lines, equalised preamplifier, DAC and latch, each row at its own code, around each row's balance found in the slot timing), rows ``scan_wrong`` and ``scan_memory`` at every corner in CI (@SCAN_REV@) and two mismatch samples at tt in ``make scan`` (@SCANMC@); ``make column`` at revision d29fa61: codes 84, 85 and 85, no missed or false frame.
+     - ``scan`` bench (eight held rows read through the select switches, column lines, equalised preamplifier, DAC and latch, each row at its own code, around each row's balance found in the slot timing), rows ``scan_wrong`` and ``scan_memory`` at every corner in the CI run at revision 8914d99 (no wrong or slot-dependent decision, settled fraction 0.74 to 0.83) and two mismatch samples at tt in ``make scan`` (revision 84cb320, none either); ``make column`` at revision d29fa61: codes 84, 85 and 85, no missed or false frame.
    * - C2
      - CI has no room for a transistor column: 169 of its 180 processor minutes are spent, and three rows cost about 17 at one corner.
      - serious
      - The column's calibration and frames run on the model (``make column-model``, 8 and 64 channels) and on transistors in ``make column``, outside CI. CI adds only the ``scan`` and ``column_start`` benches. The scan bench's three runs cost about 12 processor minutes against the 5 allowed, and its mismatch samples moved to ``make scan``; listed in ``signoff/pending``.
-     - The CI time and processor minutes in the README (@CI_REV@); ``make column`` took about an hour of one core.
+     - The CI run at revision 8914d99: 1598 s on 8 cores and 175.8 processor minutes, in the README; ``make column`` took about an hour of one core.
    * - C3
      - A fixed pedestal current cannot mend the dark pixel inside the 1 nA budget, because the filter removes three quarters of it.
      - serious
@@ -181,7 +181,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - Every row's own current devices hang on the column's gate lines; 64 rows put about 4 pF on ``ng``, ``pq`` and ``nq``, which their 1 nA and 25 nA diodes could not start within 250 us. The channel's own ``pq`` and ``nq`` took about 370 us already, which the start-up bench never read.
      - serious
      - Reference diodes at four, 64 and 32 times their currents at the same density, and ``pq`` pulled down until ``nq`` reaches its level; ``bias_start`` reads Iq, Imin and ``vcp`` too.
-     - ``column_start`` bench with 64 rows' gates, row ``column_start`` at every corner and both ramps, and the tightened ``bias_startup`` row (@CI_REV@).
+     - ``column_start`` bench with 64 rows' gates, row ``column_start`` at every corner and both ramps, and the tightened ``bias_startup`` row, in the CI run at revision 8914d99: 107.3 to 206.4 us with 64 rows' gates, 78.5 to 194.5 us for the channel.
    * - C5
      - The supply per channel left out the background: each row draws 2.5 Idc besides its tail.
      - minor

@@ -26,47 +26,52 @@ The core (copier, filter, log stage and integrator) is drawn in Magic (`layout/c
 
 ## Results
 
-All figures below come from one CI run (`.ci/run`, which calls `make test`) in a fresh clone with an empty HOME at revision a10f94f, with nothing else running on the machine. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C); the trim rows use 20 fixed mismatch seeds at each corner, 60 samples, all of which completed with no undecided read of `hit`.
+All figures below come from one CI run (`.ci/run`, which calls `make test`) in a fresh clone with an empty HOME at revision 8914d99, with nothing else running on the machine. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C); the trim rows use 20 fixed mismatch seeds at each corner, 60 samples, all of which completed with no undecided read of `hit`.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Missed -16 dB frames after calibration, 1 nA, 10 nA, 100 nA | 0 | 0 | every corner | extracted core |
-| Smallest frame-end signal at -16 dB | | 71.6 mV (83.6 mV at tt) | ss_cold, 1 nA | extracted core |
+| Smallest frame-end signal at -16 dB | | 68.0 mV (83.6 mV at tt) | ss_cold, 1 nA | extracted core |
 | False frames in ten background frames, 1 nA and 100 nA | 0 | 0 | every corner | extracted core |
-| Missed -20 dB frames (stretch) | 0 | 0 (smallest signal 47.8 mV) | every corner | extracted core |
+| Missed -20 dB frames (stretch) | 0 | 0 (smallest signal 48.4 mV) | every corner | extracted core |
 | Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms, set by cal_done | every corner and background | extracted core |
 | Pair tail drain voltage at 1 nA | 220 mV | 271.2 mV | ff_hot | extracted core |
 | Missing resets, strobes and steering edges in the channel bench | 0 | 0 | tt, 1 nA to 100 nA | extracted core |
-| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 176.1 Hz to 330.9 Hz | ss_cold 100 nA to ff_hot 1 nA | extracted core |
+| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 176.1 Hz to 331.2 Hz | ss_cold 100 nA to ff_hot 1 nA | extracted core |
 | Copier margin over 4 UT, 1 nA and 100 nA | 100 mV | 131.2 mV | ff_hot, 100 nA | extracted core |
 | Signal lost to front-end settling at 1 nA | 15% | 16.10%, 16.29%, 16.80%: missed, open | tt, ss_cold, ff_hot | extracted core |
 | Integrator droop with the steering off, as a current | 20 pA | 3.44 pA (0.007 pA at tt) | ff_hot | extracted core |
-| Largest trim step, referred to out_p - out_n | 1 mV | 0.79 mV | ss_cold, sample 2 of 60 | extracted core |
-| Untrimmed offset over trim range, sigma | 0.25 | 0.031 | ss_cold | extracted core |
-| Offset after trim, every seed | 1.5 mV | 0.59 mV | ff_hot, sample 1 of 60 | extracted core |
+| Largest trim step, referred to out_p - out_n | 1 mV | 0.82 mV | ss_cold, sample 10 of 60 | extracted core |
+| Untrimmed offset over trim range, sigma | 0.25 | 0.034 | ss_cold | extracted core |
+| Offset after trim, every seed | 1.5 mV | 0.64 mV | ff_hot, sample 6 of 60 | extracted core |
 | Changes of `hit` after the strobe falls, half a trim step around balance | 0 | 0 | every corner | schematic latch |
 | Wrong latch decisions at half a trim step | 0 | 0 | every corner | schematic latch |
-| Comparator hysteresis, referred to out_p - out_n (printed, no row) | | 0.047 mV at tt, 0 at ss_cold and ff_hot | every corner | schematic latch |
-| Supply current, photocurrent excluded | 4 uA | 1.30 uA (1 nA), 1.55 uA (100 nA) | tt | extracted core |
-| Bias start-up after vdd reaches 1.62 V | 250 us | 83.5 us | ss_cold, 10 us ramp | schematic |
+| Comparator hysteresis, referred to out_p - out_n (printed, no row) | | 0.047 mV at tt, 0 at ss_cold, 0.33 mV at ff_hot | every corner | schematic latch |
+| Supply current, photocurrent excluded | 4 uA | 1.47 uA (1 nA), 1.72 uA (100 nA) | tt | extracted core |
+| Bias start-up after vdd reaches 1.62 V, Iq and Imin included | 250 us | 194.5 us | ff_hot, 1 ms ramp | schematic |
+| Column bias start-up with 64 rows' gates | 250 us | 206.4 us | ff_hot, 1 ms ramp | schematic |
+| Column readout (`scan`): wrong decisions, and decisions that change with the slot before | 0 | 0 and 0 | every corner | schematic |
+| Column readout: preamplifier's settled fraction at the strobe (printed, no row) | | 0.74 to 0.83 | ff_hot to ss_cold | schematic |
 | Bias loop phase margin (closed-loop estimate) | 45 deg | 76.3 deg | every corner | schematic |
 | 20 kHz light of the same amplitude over the 10 kHz output | 0.05 | 0.024 | tt | model |
-| Model against transistors, -16 dB frame signal, worst of 1, 10, 100 nA | 10% | 3.9%, 3.2%, 1.4% | tt, ss_cold, ff_hot | model, extracted core |
+| Model against transistors, -16 dB frame signal, worst of 1, 10, 100 nA | 10% | 3.9%, 3.1%, 1.4% | tt, ss_cold, ff_hot | model, extracted core |
 | Failures of the controller's self-checking bench around the model | 0 | 0 | typical parameters | RTL and model |
 | Controller outputs unknown after reset in Icarus | 0 | 0 | | RTL |
 | Router violations in the stock OpenROAD flow (sky130hd) | 0 | 0 | | controller |
-| Worst setup and hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 492.1 ns, 0.147 ns | slow; fast | controller |
-| Copy mismatch of the copier at 1 nA, sigma of 20 seeds (estimate) | | 5.65% | tt | schematic copier |
+| Worst setup and hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 493.2 ns, 0.142 ns | slow; fast | controller |
+| Copy mismatch of the copier at 1 nA, sigma of 20 seeds (estimate) | | 7.61% | tt | schematic copier |
 | Frame noise at the integrators (estimate from .noise) | | 2.39, 0.96 and 0.69 mV rms | tt, 1, 10 and 100 nA | extracted core |
 | DRC, LVS and extraction of the drawn core | clean | clean, 12,589 um2 | | drawn core |
 | Wiring capacitance on `sub`, `vbl`, `f2`, `pd` | | 6.30, 15.86, 76.46, 7.36 fF | | drawn core |
-| Planted faults `latch_window` (circuit), `gap_decode` (circuit, for the model), `pair_drains` (layout) and `mpy_n_window` (logic) | caught | caught | every corner; every corner (2.9e5 to 4.3e5%); LVS; logic bench (507 failures) | |
+| Planted faults `latch_window` (circuit), `gap_decode` (circuit, for the model), `pair_drains` (layout) and `mpy_n_window` (logic) | caught | caught | every corner; every corner (2.9e5 to 3.4e5%); LVS; logic bench (619 failures) | |
 
-The settling loss misses its 15% by 1.1 to 1.8 points on the extracted core and stands open in `signoff/pending` with its attempts. It is the only row of either configuration that is not met. The steering and dump switches are hvt devices since revision 4e253ec, which cut their leakage at ff_hot from about 162 pA to 3.4 pA an integrator, and the model now carries the integrators' coupling, a source factor of the log diodes, the charge taken at each window's start and the remaining leakage (`doc/failures.rst`, section Real-number model). The pseudo-resistors' bias was redrawn at L = 1 so that the channel calibrates in 6.04 ms also at ss, 70 C and 1.62 V, where it took 9.51 ms (`signoff sim` of the channel at the crossing `ss_hot_low` of `make crossings`, revision 81d9d13). The trim bench fails a run that reads `hit` between the rails and runs each strobe near balance at reltol 1e-4, because Gear at the frames' reltol of 1e-3 gave the latch's decisions a memory of about 0.5 mV.
+The settling loss misses its 15% by 1.1 to 1.8 points on the extracted core and stands open in `signoff/pending` with its attempts. It is the only row of either configuration that is not met. The steering and dump switches are hvt devices since revision 4e253ec, which cut their leakage at ff_hot from about 162 pA to 3.4 pA an integrator, and the model now carries the integrators' coupling, a source factor of the log diodes, the charge taken at each window's start and the remaining leakage (`doc/failures.rst`, section Real-number model). The pseudo-resistors' bias was redrawn at L = 1 so that the channel calibrates in 6.04 ms also at ss, 70 C and 1.62 V, where it took 9.51 ms (`signoff sim` of the channel at the crossing `ss_hot_low` of `make crossings`, revision 81d9d13). The trim bench fails a run that reads `hit` between the rails and runs every strobe at reltol 1e-4, because Gear at the frames' reltol of 1e-3 gave the latch's decisions a memory of about 0.5 mV and, with the column bias, left one sample's `hit` at 0.78 V.
 
 Outside the specification's rows, two cases are stated in the datasheet as limits of the channel and stay in `signoff/pending`: a dark pixel (a return of 0.16 nA with no background misses 5 of 5 frames at -43.0 mV; a return of 16 nA gives 71.8 mV) and a background step inside a frame (a halving gives one false frame at 1 nA, +26.6 mV, and at 100 nA, +44.5 mV; a doubling at 10 nA gives -29.7 mV), both from `make cases` at revision 570e1be on the extracted core. A laser of ten times the background at 10 nA is detected in every frame (611 mV). The copier's margin at the crossings of passives against transistors (90.3 mV and 96.8 mV at 100 nA, `make crossings` at revision 0650824) stands open too. The datasheet holds the crossings' table and the model's records (`make sweeps` at revision 570e1be).
 
-The CI run took 1361 s (22.7 minutes) on this machine's 8 cores and 162.1 processor minutes in all (9,642 s user and 85 s system, the simulators included), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with the settling loss as the one open row. The processor time was not split by bench in this run. Runs that shared the machine with other simulations read up to a fifth higher, so the README cites only runs with nothing else running.
+The column mode is a first cut at typical. `make column` (revision d29fa61, three rows on transistors at tt with the controller of a column in d_cosim) detected every -16 dB frame at 1 nA (85.3 mV) and 100 nA (100.9 mV) and flagged no background frame and no frame of the dark row at 10 nA, with codes 84, 85 and 85 and cal_done at 6.19 ms; the supply per channel was 0.354, 0.375 and 0.599 uA at 1, 10 and 100 nA against the budget of 2.5 Idc + 2 nA + 1.3 uA / N (0.44 to 0.69 uA with three rows). On the model a column of 8 and one of 64 channels calibrate to the model's balance and detect every laser frame with no false one (`make column-model`, revision f7cbc54), and the controller of eight channels routes with no violation (`make flow-column`, 492.2 ns of setup and 0.163 ns of hold slack). What the column still lacks (its transistor runs beyond tt, the column-line kick on the bias, the scan bench's processor time) is in `signoff/pending` and the datasheet's section Column mode.
+
+The CI run took 1598 s (26.6 minutes) on this machine's 8 cores and 175.8 processor minutes in all (10,460 s user and 87 s system, the simulators included), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with the settling loss as the one open row. That is 13.7 processor minutes more than the run at revision a10f94f. The `scan` bench's three runs take about 4 processor minutes each, more than the 5 minutes planned for the column's benches in all, and this is listed in `signoff/pending`. The processor time was not split by bench in this run. Runs that shared the machine with other simulations read up to a fifth higher, so the README cites only runs with nothing else running.
 
 ## Commands
 
