@@ -1,7 +1,5 @@
-// Column of the real-number model: CHANNELS channel cores (jestra_core) on one shared comparator
-// (jestra_comparator), the channel read while its sel is high. Each channel's own offset
-// (followers, select switch, core) and the comparator's common one are drawn at time 0 with a
-// fixed seed (+column_seed=N to change it).
+// offsets of the channels and of the shared comparator drawn at time 0 from a fixed seed
+// (+column_seed=N)
 `timescale 1ns / 1ps
 
 module jestra_column #(
