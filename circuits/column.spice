@@ -23,7 +23,8 @@ xrow7 vdd vss pd7 vcp ng nc pq nq mp mpb mn mnb gp gpb rs rsb pr prb sel7 fp fn 
 xread vdd vss fp fn ipre idac eqg t7 t7b t6 t6b t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b ck ckb hit readout
 
 * wire loads
-* the column lines run past every row: 2 fF a row besides the follower's own 3 fF
+* the column lines run past every row: 2 fF a row besides the follower's own 3 fF; the gate lines
+* 2.5 fF a row, half of what the column_start bench carries
 cw_fp fp vss 16f
 cw_fn fn vss 16f
 cw_vcp vcp vss 20f
