@@ -6,7 +6,7 @@ Jestra is one channel of a light-section range finder on SKY130 with 1.8 V devic
 Operation
 ---------
 
-The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent, and the corner stays between 176 Hz and 331 Hz over background and corner on the extracted core (133 Hz at ss, 70 C and 1.62 V). M_q and the pseudo-resistors are drawn at L = 1, so that their gate bias comes up from 20 pA within about 2.6 ms of the supply (failure note "Filter bias rising for 8 ms at ss and 70 C"). NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
+The photodiode's cathode ``pd`` is held by a cascoded PMOS diode, and two cascoded copies of the photocurrent feed the background filter and the subtraction node ``sub``. The filter is an NMOS diode (M_nd) followed by two pseudo-resistors and two 1 pF MIM capacitors. The pseudo-resistors' gates sit one Vgs(20 pA) above M_nd's gate, so their conductance is set by the 20 pA bias and not by the photocurrent. The ladder's corner, from M_nd's gate to ``f2``, stays between 176 Hz and 331 Hz over background and corner on the extracted core (133 Hz at ss, 70 C and 1.62 V). At 1 nA the ladder loads M_nd's diode, so the corner from the photocurrent to the sinks lies below the ladder's, while at 100 nA the two agree. M_q and the pseudo-resistors are drawn at L = 1, so that their gate bias comes up from 20 pA within about 2.6 ms of the supply (failure note "Filter bias rising for 8 ms at ss and 70 C"). NMOS sinks matched to M_nd take three quarters of the filtered average from ``sub`` and a quarter towards the baseline. ``sub`` then carries the photocurrent less three quarters of its average, which rides on a quarter of the average plus a 20 pA floor, and the diode M_log turns it into Vmod. A matched diode M_bl carries the quarter of the average plus the same floor and gives Vbl.
 
 An NMOS pair matched to M_log and M_bl takes Vmod and Vbl with a 2 nA tail, so its drain currents divide as I_log over I_bl. During MPY+ the pair's drains discharge C2 and C3, during MPY- they swap, and in the gaps both go to a dump node. Over a frame of five 100 us periods the common mode falls by about 0.45 V, and a laser in phase with MPY+ makes out_p - out_n positive. Two source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC on its outputs, a StrongARM latch and a set-reset latch give the decision ``hit`` at each frame's strobe. The set-reset latch listens to the StrongARM only in a window that opens as the strobe rises and closes 30 to 47 ns later, when the strobe, delayed by a 350 kohm and 150 fF network, shuts the two hold gates; so nothing that happens while the StrongARM precharges at the strobe's fall reaches ``hit``.
 
@@ -78,6 +78,8 @@ Calibration
 
 Frames 0 to 2 hold the filter in preset, frame 3 lets it settle, and frames 4 to 11 try the trim code's bits from the top down, one a frame, with the laser off. At the strobe that ends a frame the latch says whether the code under trial already makes the comparator trip; a bit is kept when it does not. At cycle 10 of frame 12 the controller sets the operating code c* - thr and raises ``cal_done``, and ``laser_sync`` starts with frame 13.
 
+``rst_n`` is to be released once vdd has reached 1.62 V. ``cal_done`` then rises 6,012 cycles after the first rising clock edge that sees ``rst_n`` high, which comes within a cycle of the release, so at most 6.013 ms after the release. The 10 ms of the calibration row therefore holds for a release up to 3.98 ms after vdd reaches 1.62 V, and for a column up to 10 ms less the column's time from reset to ``cal_done`` (section Column mode). The channel and column benches release ``rst_n`` 20 us after vdd reaches 1.62 V and count their calibration times from vdd at 1.62 V. The channel bench's 6.04 ms includes those 20 us, the wait for the clock's edge and the 5 us by which the bench's d_cosim delays each controller output.
+
 .. image:: calibration.png
 
 The sequence on the real-number model at 10 nA and typical parameters, with the laser at -16 dB from frame 13 (``make sweeps`` at revision 570e1be, ``build/model_sweeps/calibration.csv``, drawn by ``doc/plot_model.py``). The search ends at c* = 128 and the channel runs at code 84; every laser frame trips.
@@ -121,7 +123,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - extracted core
    * - Calibration time from vdd at 1.62 V
      - 10 ms
-     - 6.04 ms, set by cal_done
+     - 6.04 ms, set by cal_done, rst_n released 20 us after vdd reaches 1.62 V
      - every corner and background
      - extracted core
    * - Pair tail drain voltage at 1 nA
@@ -134,7 +136,7 @@ The figures come from one CI run (``.ci/run``, which calls ``make test``) in a f
      - 0
      - tt, 1 nA to 100 nA
      - extracted core
-   * - Filter corner
+   * - Ladder's corner of the filter, M_nd's gate to ``f2``
      - 100 Hz to 1 kHz
      - 176.1 Hz to 331.2 Hz
      - every corner, 1 nA and 100 nA
@@ -271,7 +273,7 @@ Beyond the three corners, each block's shortest bench and the channel were run o
      - 45 deg
      - 72.8 to 76.3 deg
      - ff_hot_slow_rc
-   * - Filter corner, 1 nA and 100 nA (lpf_corner)
+   * - Ladder's corner of the filter, M_nd's gate to ``f2``, 1 nA and 100 nA (lpf_corner)
      - 100 Hz to 1 kHz
      - 183.7 to 442.8 Hz
      - ff_hot_slow_rc 100 nA, ss_cold_fast_rc 1 nA
@@ -312,7 +314,7 @@ Beyond the three corners, each block's shortest bench and the channel were run o
      - 0
      - ss_cold_high, ff_hot_low
 
-The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L = 1, failure note "Filter bias rising for 8 ms at ss and 70 C"), and ``make crossings`` now also runs slow and hot at low supply (ss_hot_low: ss, 70 C, 1.62 V, high R and C), where the filter settles last. The figures of the redrawn filter at that crossing come from ``signoff sim`` of the block benches and the channel at revision 81d9d13 on the extracted core. With the redrawn filter the block benches at all five crossings give a filter corner of 133.4 Hz (ss_hot_low, 100 nA) to 351.4 Hz (ss_cold_fast_rc, 1 nA) and a settling loss of 15.0 to 21.5% (ss_hot_low) at the same revision; the other figures in the table above are those of revision 0650824.
+The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L = 1, failure note "Filter bias rising for 8 ms at ss and 70 C"), and ``make crossings`` now also runs slow and hot at low supply (ss_hot_low: ss, 70 C, 1.62 V, high R and C), where the filter settles last. The figures of the redrawn filter at that crossing come from ``signoff sim`` of the block benches and the channel at revision 81d9d13 on the extracted core. With the redrawn filter the block benches at all five crossings give a ladder corner (M_nd's gate to ``f2``) of 133.4 Hz (ss_hot_low, 100 nA) to 351.4 Hz (ss_cold_fast_rc, 1 nA) and a settling loss of 15.0 to 21.5% (ss_hot_low) at the same revision; the other figures in the table above are those of revision 0650824.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +339,7 @@ The filter's bias was redrawn after that run (M_q and the pseudo-resistors at L 
      - 10 ms
      - 6.04 ms (``f2`` settled at 1.53 ms)
      - 6.04 ms (``f2`` settled at 2.53 ms; 9.51 ms before the redraw)
-   * - Filter corner (lpf_corner)
+   * - Ladder's corner of the filter, M_nd's gate to ``f2`` (lpf_corner)
      - 100 Hz to 1 kHz
      - 161.4 Hz
      - 133.4 Hz
@@ -461,7 +463,7 @@ The core (copier, filter, log stage and integrator) is drawn as one cell ``core`
 - C2 and C3 are four 11.18 um MIM units each in a checkerboard inside a ring of dummy units; C1 and C0 stand in a column to their right, with the baseline capacitor above them.
 - ``sub`` runs from the copier straight down onto M_log's gate and ``vbl`` beside the pair, both clear of the phases, which enter on the far side of the switches. Supplies run in rings of metal 1 and metal 2.
 
-The extracted wiring capacitance, from ``make test`` (``signoff extract`` of ``signoff/core.toml`` and ``layout/netcap.py``), is 6.30 fF on ``sub``, 15.86 fF on ``vbl``, 76.72 fF on ``f2`` and 7.36 fF on ``pd``. ``signoff run signoff/core.toml`` runs DRC, LVS and extraction of the core, the filter's corner through the extracted core at every corner, and the planted layout fault ``pair_drains`` (the pair's drain tracks crossed), which LVS catches.
+The extracted wiring capacitance, from ``make test`` (``signoff extract`` of ``signoff/core.toml`` and ``layout/netcap.py``), is 6.30 fF on ``sub``, 15.86 fF on ``vbl``, 76.72 fF on ``f2`` and 7.36 fF on ``pd``. ``signoff run signoff/core.toml`` runs DRC, LVS and extraction of the core, the ladder's corner (M_nd's gate to ``f2``) through the extracted core at every corner, and the planted layout fault ``pair_drains`` (the pair's drain tracks crossed), which LVS catches.
 
 Real-number model
 -----------------

@@ -13,9 +13,9 @@ The architecture was reviewed against the specification by reading and hand calc
      - Fix, or reason for none
      - Covered by
    * - R1
-     - With G = Iq/UT the unbuffered R-C-R-C filter had its corner at 46 Hz, with a 3.4 ms slow pole drifting through calibration.
+     - With G = Iq/UT the unbuffered R-C-R-C ladder had its corner at 46 Hz, with a 3.4 ms slow pole drifting through calibration.
      - serious
-     - Each pseudo-resistor has 6.5 times the W/L of M_q (G = 6.5 Iq/UT, about 300 Hz).
+     - Each pseudo-resistor has 6.5 times the W/L of M_q (G = 6.5 Iq/UT, a ladder corner of about 300 Hz).
      - ``lpf`` bench, row ``lpf_corner`` (100 Hz to 1 kHz) at 1 nA and 100 nA, every corner.
    * - R2
      - The pair gains the shot noise at ``sub`` and the baseline 2.7 to 4.6 times at 1 nA, so the frame noise is about 2.4 mV rms, which a 10 mV threshold cannot hold off over ten frames.
@@ -187,3 +187,8 @@ The architecture was reviewed against the specification by reading and hand calc
      - minor
      - The budget is 2.5 Idc + 2 nA + 1.3 uA / N.
      - ``make column`` at revision d29fa61: 0.354, 0.375 and 0.599 uA a channel at 1, 10 and 100 nA with three rows (budget 0.44, 0.46 and 0.69 uA).
+   * - D1
+     - The documents gave the ladder's corner (M_nd's gate to ``f2``), above the photocurrent's at 1 nA, as the filter's, and the calibration time without its ``rst_n`` release.
+     - minor
+     - Both stated in the datasheet.
+     - Datasheet, sections Operation and Calibration.

@@ -9,8 +9,8 @@ Front end
 Photodiode of 169 fF instead of 50 fF
    The kit's n-diffusion diode takes its area in square micrometres and its perimeter as ``perim``, so a guess of 190 um2 gave 169 fF and ``pj`` was ignored. Fixed with area 55 and perim 30, which gives 49.5 fF at 1.2 V reverse bias.
 
-Filter corner of 1.24 kHz
-   M_q was drawn at L = 20 against pseudo-resistors at L = 4, and the short-channel threshold broke the 6.5 W/L ratio. Fixed by drawing M_q (W = 1, L = 4) and each pseudo-resistor (W = 6.5, L = 4) at the same length. The ``lpf`` bench then gives 204 Hz to 289 Hz over the three corners at 1 nA and 100 nA.
+Ladder corner of the filter at 1.24 kHz
+   M_q was drawn at L = 20 against pseudo-resistors at L = 4, and the short-channel threshold broke the 6.5 W/L ratio. Fixed by drawing M_q (W = 1, L = 4) and each pseudo-resistor (W = 6.5, L = 4) at the same length. The ``lpf`` bench then gives a ladder corner (M_nd's gate to ``f2``) of 204 Hz to 289 Hz over the three corners at 1 nA and 100 nA.
 
 Filter bias too slow to charge
    ``vq`` is charged by 20 pA, and large pseudo-resistor gates took tens of milliseconds to charge, so ``f2`` drifted by millivolts well after calibration. Fixed with smaller gate area, so ``vq`` settles within about 2 ms, near the end of the preset.
@@ -41,7 +41,7 @@ Filter bias rising for 8 ms at ss and 70 C
 
    Four times Iq (with pseudo-resistors W = 2, L = 4 for the same conductance) settled ``vq`` within the preset and gave 6.04 ms, but Iq flows through M_q into M_nd, so the sinks took 8% more than the filtered copy at 1 nA and the settling loss at tt rose from 16.35% to 20.12%. It was not kept.
 
-   Fixed by keeping Iq at 20 pA and shrinking the gates it charges: M_q W = 1, L = 1 and pseudo-resistors W = 6, L = 1, a quarter of the gate area (``circuits/lpf.spice``, ``layout/core.tcl``, and a ratio of 6 in the model, since at L = 1 a ratio of 6.5 put the corner at up to 359 Hz). ``vq`` now has about 39 fF and settles 1.1 ms (ff_hot) to 2.6 ms (the crossing) after the supply. The channel calibrates in 6.04 ms, set by cal_done, at the crossing and at every corner at 1, 10 and 100 nA, with no missed or false frame and a smallest -16 dB signal at the crossing of 51.3 mV at 1 nA. The filter's corner is 176 Hz to 331 Hz over the three corners and 133 Hz to 161 Hz at the crossing (``signoff sim`` of ``channel`` and ``lpf`` at revision 81d9d13).
+   Fixed by keeping Iq at 20 pA and shrinking the gates it charges: M_q W = 1, L = 1 and pseudo-resistors W = 6, L = 1, a quarter of the gate area (``circuits/lpf.spice``, ``layout/core.tcl``, and a ratio of 6 in the model, since at L = 1 a ratio of 6.5 put the ladder's corner at up to 359 Hz). ``vq`` now has about 39 fF and settles 1.1 ms (ff_hot) to 2.6 ms (the crossing) after the supply. The channel calibrates in 6.04 ms, set by cal_done, at the crossing and at every corner at 1, 10 and 100 nA, with no missed or false frame and a smallest -16 dB signal at the crossing of 51.3 mV at 1 nA. The ladder's corner, from M_nd's gate to ``f2``, is 176 Hz to 331 Hz over the three corners and 133 Hz to 161 Hz at the crossing (``signoff sim`` of ``channel`` and ``lpf`` at revision 81d9d13).
 
 Bias
 ----

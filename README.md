@@ -20,7 +20,7 @@ In column mode N channels share one comparator. Each row keeps its core, its own
  jestra_ctrl #(.CHANNELS(N)): frame of 500 + 4N cycles, one trim code a row, sel[N-1:0], eq, detect[N-1:0], cal_fail[N-1:0]
 ```
 
-The filter's corner is set by the gate bias of its pseudo-resistors (a 20 pA replica), not by the photocurrent. The filtered average is subtracted from the photocurrent at `sub`, and the difference, riding on a quarter of the average, drives a subthreshold log stage against a matched baseline. A weak-inversion pair matched to the log stage turns Vmod - Vbl back into a bounded current difference, which MPY+ and MPY- steer onto two 1 pF capacitors. Source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC, and a StrongARM latch behind a short hold window make the decision. The controller `jestra_ctrl` runs the frame and, at start-up, an 8-bit successive-approximation search on the DAC with the laser off.
+The corner of the filter's ladder is set by the gate bias of its pseudo-resistors (a 20 pA replica), not by the photocurrent. The filtered average is subtracted from the photocurrent at `sub`, and the difference, riding on a quarter of the average, drives a subthreshold log stage against a matched baseline. A weak-inversion pair matched to the log stage turns Vmod - Vbl back into a bounded current difference, which MPY+ and MPY- steer onto two 1 pF capacitors. Source followers, a degenerated PMOS preamplifier with an 8-bit current-steering trim DAC, and a StrongARM latch behind a short hold window make the decision. The controller `jestra_ctrl` runs the frame and, at start-up, an 8-bit successive-approximation search on the DAC with the laser off.
 
 The core (copier, filter, log stage and integrator) is drawn in Magic (`layout/core.tcl`) as one cell, and every channel figure below is simulated with that core as extracted; the bias, drivers, followers, preamplifier, DAC and latch are the schematic netlists of `circuits/`.
 
@@ -34,10 +34,10 @@ All figures below come from one CI run (`.ci/run`, which calls `make test`) in a
 | Smallest frame-end signal at -16 dB | | 68.0 mV (83.6 mV at tt) | ss_cold, 1 nA | extracted core |
 | False frames in ten background frames, 1 nA and 100 nA | 0 | 0 | every corner | extracted core |
 | Missed -20 dB frames (stretch) | 0 | 0 (smallest signal 48.4 mV) | every corner | extracted core |
-| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms, set by cal_done | every corner and background | extracted core |
+| Calibration time from vdd at 1.62 V | 10 ms | 6.04 ms, set by cal_done, rst_n released 20 us after vdd reaches 1.62 V | every corner and background | extracted core |
 | Pair tail drain voltage at 1 nA | 220 mV | 271.2 mV | ff_hot | extracted core |
 | Missing resets, strobes and steering edges in the channel bench | 0 | 0 | tt, 1 nA to 100 nA | extracted core |
-| Filter corner, 1 nA and 100 nA | 100 Hz to 1 kHz | 176.1 Hz to 331.2 Hz | ss_cold 100 nA to ff_hot 1 nA | extracted core |
+| Ladder's corner of the filter, M_nd's gate to `f2`, 1 nA and 100 nA | 100 Hz to 1 kHz | 176.1 Hz to 331.2 Hz | ss_cold 100 nA to ff_hot 1 nA | extracted core |
 | Copier margin over 4 UT, 1 nA and 100 nA | 100 mV | 131.2 mV | ff_hot, 100 nA | extracted core |
 | Signal lost to front-end settling at 1 nA | 15% | 16.10%, 16.29%, 16.80%: missed, open | tt, ss_cold, ff_hot | extracted core |
 | Integrator droop with the steering off, as a current | 20 pA | 3.44 pA (0.007 pA at tt) | ff_hot | extracted core |
