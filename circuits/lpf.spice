@@ -26,8 +26,8 @@ XMblsc blsink vn xb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29
 XMq vq vq vnd vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate area so vq comes up near the end of the preset
 
 * pseudo-resistors
-XMr1 f1 vq vnd vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; ladder's corner from vnd to f2 133 hz (ss, 70 c) to 331 hz
-XMr2 f2 vq f1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; ladder's corner from vnd to f2 133 hz (ss, 70 c) to 331 hz
+XMr1 f1 vq vnd vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; ladder corner, vnd to f2, 133 hz (ss, 70 c) to 331 hz
+XMr2 f2 vq f1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 times XMq, same length keeps the ratio; ladder corner, vnd to f2, 133 hz (ss, 70 c) to 331 hz
 
 * ladder capacitors
 XC0 f1 vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF

@@ -78,7 +78,7 @@ Calibration
 
 Frames 0 to 2 hold the filter in preset, frame 3 lets it settle, and frames 4 to 11 try the trim code's bits from the top down, one a frame, with the laser off. At the strobe that ends a frame the latch says whether the code under trial already makes the comparator trip; a bit is kept when it does not. At cycle 10 of frame 12 the controller sets the operating code c* - thr and raises ``cal_done``, and ``laser_sync`` starts with frame 13.
 
-``rst_n`` is to be released once vdd has reached 1.62 V. ``cal_done`` then rises 6,012 cycles after the first rising clock edge that sees ``rst_n`` high, which comes within a cycle of the release, so at most 6.013 ms after the release. The 10 ms of the calibration row therefore holds for a release up to 3.98 ms after vdd reaches 1.62 V, and for a column up to 10 ms less the column's time from reset to ``cal_done`` (section Column mode). The channel and column benches release ``rst_n`` 20 us after vdd reaches 1.62 V and count their calibration times from vdd at 1.62 V. The channel bench's 6.04 ms includes those 20 us, the wait for the clock's edge and the 5 us by which the bench's d_cosim delays each controller output.
+``rst_n`` is to be released once vdd has reached 1.62 V. ``cal_done`` then rises 6,012 cycles after the first rising clock edge that sees ``rst_n`` high (``ctrl_start`` plus ``ctrl_cal_done`` in ``build/ctrl_timing.inc``, which make reads off the RTL), and that edge comes within a cycle of the release, so ``cal_done`` comes at most 6.013 ms after the release. The 10 ms of the calibration row therefore holds for a release up to 3.98 ms after vdd reaches 1.62 V, and for a column up to 10 ms less the column's time from reset to ``cal_done`` (section Column mode). The channel and column benches release ``rst_n`` 20 us after vdd reaches 1.62 V and count their calibration times from vdd at 1.62 V, so the longer delays are computed from the cycle counts and not simulated. The channel bench's 6.04 ms includes those 20 us, the wait for the clock's edge and the 5 us by which the bench's d_cosim delays each controller output.
 
 .. image:: calibration.png
 

@@ -188,7 +188,7 @@ The architecture was reviewed against the specification by reading and hand calc
      - The budget is 2.5 Idc + 2 nA + 1.3 uA / N.
      - ``make column`` at revision d29fa61: 0.354, 0.375 and 0.599 uA a channel at 1, 10 and 100 nA with three rows (budget 0.44, 0.46 and 0.69 uA).
    * - D1
-     - The documents gave the ladder's corner (M_nd's gate to ``f2``), above the photocurrent's at 1 nA, as the filter's, and the calibration time without its ``rst_n`` release.
+     - The filter corner given was the ladder's (M_nd's gate to ``f2``), above the photocurrent's at 1 nA, and the calibration time's ``rst_n`` release was unstated.
      - minor
-     - Both stated in the datasheet.
-     - Datasheet, sections Operation and Calibration.
+     - Stated in the datasheet.
+     - ``lpf`` bench, RTL cycle counts (release bound not simulated).
